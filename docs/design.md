@@ -1,0 +1,79 @@
+# thinring_dsm: block contracts and loop numbers
+
+This page fixes what each leaf cell promises the others: ports, signs, levels and the first-cut
+numbers at the typical corner (tt, 1.8 V, 27 C). The architecture it refines is the project's plan
+(architecture and budgets, "Signal path" and "Leaf cells"); the reasons for the loop numbers are in
+"Loop" below. Every figure here is a design target, not a result; results are in the README with
+the run that made them.
+
+## Timing of one clock period (T = 62.5 ns, 16 MHz)
+
+```
+CLK      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾
+WIN          /‾‾\ 2 ns blanking window: EPD events deferred
+SCLK          ↑ about 1.2 ns: the 18 sampling flops take the phase lines and the count
+DP/DN         x new registered code on the DAC (NRZ), chopped by CH
+GUARD    ‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____   high while CLK is low
+CH       changes only on falling CLK edges, every 4th one (f_CH = f_CLK/8 = 2 MHz)
+```
+
+GUARD shorts the transconductor's outputs O1P/O1N and O2P/O2N together while CLK is low, so
+the integrators see the error only while CLK is high. The short covers every CH edge for
+T/2 = 31 ns, more than the 8 time constants of the input network (about 21 ns, DR-2), and it
+falls in every period alike, so every code has the same weight in the loop (no chop-rate folding
+of quantisation noise into the band). The price is half the integration time: the gains below
+include it.
+
+## Signs (CH = 0; CH = 1 swaps input, DAC and demodulator together)
+
+- Input: positive input is V(INP) − V(INN) > 0. chop_in: CH = 0 gives AP = INP, AN = INN; CH = 1
+  gives AP = INN, AN = INP.
+- DAC: line k high (DP_k = 1) puts the p-side bottom plates of line k at 0 V and the n-side at VREF
+  (dacdrv inverts, on VREF). DP = sample XOR CH, DN = NOT DP. A high code pulls VXP down.
+- gm: VXP − VXN > 0 (input above the DAC) makes I(O2P) > I(O2N) and I(O1P) > I(O1N) (currents
+  into the ring nodes).
+- cco2: I(O2P) > I(O2N) makes ring A faster; the code rises as ring A leads ring B more.
+- cco1: I(O1P) > I(O1N) makes its ring A faster; PD duty rises with A's lead.
+- pwmdac: PD_k = 1 steers its share of I_pwm into O2P (ring A of cco2), else into O2N.
+
+## The code
+
+Φ_k = TA_k XOR TB_k (k = 0..14, same ring position in both rings), Σ = number of Φ_k high.
+lead = 1 when ring B leads ring A (phase difference of cco2 modulo one cycle in (0.5, 1)); taken
+by flip-flops on ring A's tap 0 edges (rising: D = TB_0; falling: D = NOT TB_0). cnt = {Q7,Q6,Q5},
+Q5 = lead except while a request is in flight. U_k = Φ_k XOR Q5, code = 16·cnt + ΣU: 0..127,
+mid-scale 63.5 at zero phase difference (cnt 3|4). DAC lines: DP[14:0] = U (one unit each),
+DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
+
+## Cells and ports (xschem pin order is the order below)
+
+| cell | ports | notes |
+|---|---|---|
+| bias | IBIAS VBN VBP VCMX VDD VSS | IBIAS: diode that sinks the bench's 5 uA. Unit sink: nfet_01v8 W=1 L=4, gate on VBN, 1 uA. Unit source: pfet_01v8 W=2 L=4, gate on VBP, source on VDD, 1 uA. VCMX about 0.5 V, stiff enough for the cnet resistors' microamps. |
+| chop_in | INP INN CH CHB AP AN VDD VSS | 4 transmission gates, R_on ≤ 500 Ω over 0.45 to 1.35 V |
+| cnet | AP AN BP[17:0] BN[17:0] VCMX RST VXP VXN VSS | per side 240 C_in units on AP/AN, 15+16+32+64 DAC units; every unit its own cap_mim_m3_1 instance (about 20 fF); R_b of res_xhigh_po to VCMX; RST parks VX at VCMX |
+| dacdrv | DP[17:0] DN[17:0] BP[17:0] BN[17:0] VREF VDD VSS | one inverter on VREF per line and side (n-well on VREF), sized per load |
+| gm | VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD VSS | PMOS pair(s), NMOS current-source loads ahead of the demodulator; demodulator swaps with CH, GUARD shorts O1P/O1N and O2P/O2N |
+| cco1 | O1P O1N RST RSTB PD[4:0] VDD VSS | N = 5 pair; rings fed only from O1P/O1N; RST stops both, ring B a quarter cycle from ring A |
+| pwmdac | PD[4:0] VBP O2P O2N VDD VSS | 5 steering cells of I_pwm/5 |
+| cco2 | O2P O2N RST RSTB VBP TA[14:0] TB[14:0] VDD VSS | two matched 15-stage current-starved rings, their current sources from VBP, tap restorers to full-swing VDD logic; RST stops both rings at phase difference 0 |
+| dsm_logic | TA[14:0] TB[14:0] CLK RST_N DP[17:0] DN[17:0] CH CHB GUARD GUARDB RST RSTB DOUT[6:0] VDD VSS | SystemVerilog (rtl/), mapped by Yosys to sky130_fd_sc_hd, written as SPICE by make |
+
+RST is high while RST_N is low and falls on the first rising CLK edge after RST_N rises (DR-7);
+GUARD is also high during reset.
+
+## Loop (tt)
+
+Error at the summing nodes: VXP − VXN = (C_in/C_tot)·(V_in − V_DAC), C_in/C_tot ≈ 4.8/7.6, so one
+full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
+
+- First-order (feed-forward) path, while CLK is high (31.25 ns a period): Δf2 = f_A − f_B of cco2
+  about 0.8 MHz per code of error (127 MHz/V at VX), so the code moves by about g = 0.8 of its
+  error each clock. Slew: |Δf2| up to 8 to 10 MHz (gm saturated), 5 to 6 codes a clock on average.
+- Second-order path: cco1's Δf1 about 0.16 MHz per code of error (25 MHz/V) while CLK is high,
+  bounded at about ±0.6 MHz when gm saturates, so a full-scale step moves cco1 by less than 0.2
+  cycle (DR-6). PWM from 5 XOR taps: Δf2 up to ±1.25 MHz at the ends of the XOR range
+  (k2 = 32·1.25 MHz = 40 Mcode/s); a ramp of 1.8 FS in 128 clocks needs about 0.09 cycle of cco1.
+- cco2: f2 ≈ 9 MHz per ring at tt (6 to 12 MHz), about 0.9 MHz per uA of ring current.
+- cco1: f1 ≈ 1.1 MHz per ring at tt, N = 5: 2N·f1 = 11 MHz, between multiples of f_CH; f1/f_CH
+  = 0.55, f2/f_CLK = 0.56, f2/f1 = 8.2: none within 3% of p/q with p, q ≤ 6 (DR-4).

@@ -1,0 +1,26 @@
+* Ramp bench body (run by scripts/ramp_bench.py after the corner's header, the cells, the top and
+* benches/fixture.spice):
+* reset, 32 clocks at -90% FS after its release, then -90% to +90% FS in 128 clocks, then 6 clocks
+* held. Sample n is taken at rising CLK edge tclk0 + (8 + n)·tper; reset is released at sample 0.
+.param tsup = 50n
+.param tclk0 = 20n
+.param trst = {tclk0 + 7.75*tper}
+.param t32 = {tclk0 + 40*tper}
+.param t160 = {tclk0 + 168*tper}
+.param tstop = {tclk0 + 174*tper}
+.param vcm = 0.9
+.param vfs = 0.6364
+.param rsrc = 1k
+* Input: common mode 0.9 V, differential -0.9 FS then the ramp, through 1 kOhm per side.
+Vinp inp_src 0 PWL(0 {vcm-0.45*vfs} {t32} {vcm-0.45*vfs} {t160} {vcm+0.45*vfs})
+Vinn inn_src 0 PWL(0 {vcm+0.45*vfs} {t32} {vcm+0.45*vfs} {t160} {vcm-0.45*vfs})
+Rinp inp_src INP {rsrc}
+Rinn inn_src INN {rsrc}
+.option bypass=1 klu
+.save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+.tran 0.5n {tstop} 0 1n
+.control
+run
+linearize v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+wrdata ramp.txt v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+.endc

@@ -1,0 +1,25 @@
+* thinring_dsm step bench: supply ramp, reset, 32 clocks at zero input, then 0 to +90% FS
+* Sample n is taken at rising CLK edge tclk0 + (8 + n)·tper; reset is released at sample 0 and the
+* input steps at sample 32. scripts/step_post.py reads step.txt and prints the figures.
+.include spice/thinring_dsm.spice
+.include benches/fixture.spice
+.param tsup = 200n
+.param tclk0 = 20n
+.param trst = {tclk0 + 7.75*tper}
+.param tstep = {tclk0 + 40*tper}
+.param tstop = {tclk0 + 67*tper}
+.param vcm = 0.9
+.param vfs = 0.6364
+* Input: zero, then +90% FS with a 1 ns edge at sample 32's clock edge, through 1 kOhm per side.
+Vinp inp_src 0 PWL(0 {vcm} {tstep} {vcm} {tstep+1n} {vcm+0.45*vfs})
+Vinn inn_src 0 PWL(0 {vcm} {tstep} {vcm} {tstep+1n} {vcm-0.45*vfs})
+Rinp inp_src INP 1k
+Rinn inn_src INN 1k
+.option bypass=1 klu
+.save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+.tran 0.5n {tstop} 0 1n
+.control
+run
+linearize v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+wrdata step.txt v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+.endc

@@ -1,0 +1,176 @@
+"""Measurements of the whole modulator's output: codes at the clock, averages, ramp and step errors.
+
+Definitions (the architecture's "Benches and rows"):
+  full scale FS = 636.4 mV differential = 63.5 codes, so 1% FS = 0.635 code;
+  ideal code of an input x (in FS) = 63.5 + 63.5 x;
+  the code sampled at rising CLK edge n is presented on DOUT after edge n + 1;
+  that code stands for the input averaged over the integration half-period that follows edge n
+  (CLK high; the guard holds the integrators while CLK is low), which is the design's fixed latency.
+"""
+
+import math
+
+import numpy as np
+
+FS_V = 0.6364          # full scale, differential volts
+FS_CODES = 63.5        # codes per full scale
+MID = 63.5             # mid-scale code
+PCT_FS_CODES = FS_CODES / 100.0   # one % FS in codes (0.635)
+AVG = 8                # clocks per average: one chop period
+
+
+class MeasureError(ValueError):
+    """A record that can't be measured: missing, garbled or too short."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file: for each vector a (time, value) column pair, in the order written.
+
+    Returns (time, {name: values}). Fails on a missing file, a row of other width, text that is not
+    a number, or too few rows.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    width = 2 * len(names)
+    rows = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != width:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {width} for {', '.join(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    data = np.array(rows)
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def rising_edges(time, wave, threshold):
+    """Times at which wave crosses threshold upwards, linearly interpolated."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    below = wave < threshold
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    if index.size == 0:
+        raise MeasureError("the clock never rises through its threshold")
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def codes_after_edges(time, bits, edges, period, threshold):
+    """The code on DOUT half a period after each edge: bits is a list of waves, most significant first."""
+    probe = np.asarray(edges, float) + period / 2
+    if probe[-1] > time[-1]:
+        raise MeasureError("the record ends less than half a period after the last edge")
+    codes = np.zeros(len(probe), dtype=int)
+    for bit in bits:
+        codes = 2 * codes + (np.interp(probe, time, bit) > threshold)
+    return codes
+
+
+def samples(time, clk, bits, vdd, period):
+    """Edge times t_n and the code sampled at each edge n, for every edge whose code was presented."""
+    edges = rising_edges(time, clk, vdd / 2)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two clock edges")
+    step = np.diff(edges)
+    if np.any(np.abs(step - period) > 0.05 * period):
+        raise MeasureError(f"clock edges {step.min():.3g} to {step.max():.3g} s apart, not the period {period:.3g} s")
+    codes = codes_after_edges(time, bits, edges[1:], period, vdd / 2)
+    return edges[:-1], codes
+
+
+def ideal_codes(edges, period, vin_diff):
+    """The ideal code of each sample: the input (a function of time, volts) averaged over CLK high after the edge."""
+    codes = []
+    for start in edges:
+        grid = np.linspace(start, start + period / 2, 33)
+        codes.append(MID + FS_CODES * float(np.mean(vin_diff(grid))) / FS_V)
+    return np.array(codes)
+
+
+def moving_average(values, length=AVG):
+    """Averages of every run of `length` consecutive values; element i averages values[i : i + length]."""
+    values = np.asarray(values, float)
+    if len(values) < length:
+        raise MeasureError(f"{len(values)} samples, fewer than one {length}-sample average")
+    return np.convolve(values, np.ones(length) / length, mode="valid")
+
+
+def worst_average_error_pctfs(codes, ideal):
+    """Worst |8-sample average of codes - 8-sample average of ideal| over every window, in % FS."""
+    codes, ideal = np.asarray(codes, float), np.asarray(ideal, float)
+    if codes.shape != ideal.shape:
+        raise MeasureError(f"{codes.size} codes against {ideal.size} ideal values")
+    error = np.abs(moving_average(codes) - moving_average(ideal))
+    return float(error.max()) / PCT_FS_CODES
+
+
+def average_error_at_pctfs(codes, ideal, clock):
+    """Error of the 8-sample average ending at sample `clock` (samples clock-7 .. clock), in % FS, signed."""
+    if clock < AVG - 1 or clock >= len(codes):
+        raise MeasureError(f"no 8-sample average ends at sample {clock} of {len(codes)}")
+    window = slice(clock - AVG + 1, clock + 1)
+    return float(np.mean(codes[window]) - np.mean(ideal[window])) / PCT_FS_CODES
+
+
+def settle_clock(codes, ideal, start, limit_pctfs):
+    """First count k (clocks after sample `start`) from which every 8-sample average ending at start + k,
+    start + k + 1, ... to the end of the record lies within limit_pctfs of the ideal. None if never."""
+    codes, ideal = np.asarray(codes, float), np.asarray(ideal, float)
+    settled = None
+    for end in range(len(codes) - 1, start + AVG - 2, -1):
+        if abs(average_error_at_pctfs(codes, ideal, end)) > limit_pctfs:
+            break
+        settled = end - start
+    return settled
+
+
+def spike_count(codes, limit=8):
+    """Samples more than `limit` codes from the mean of the 8-sample window centred on them (DR-10)."""
+    codes = np.asarray(codes, float)
+    means = moving_average(codes)
+    centre = codes[AVG // 2: AVG // 2 + len(means)]
+    return int(np.sum(np.abs(centre - means) > limit))
+
+
+def mean_power_mw(time, vdd, i_vdd, vref, i_vref, ibias, start, stop):
+    """VDD·I(VDD) + VREF·I(VREF) + VDD·IBIAS averaged over [start, stop], in mW; currents drawn are positive."""
+    time = np.asarray(time, float)
+    if start >= stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"power window {start:.3g} to {stop:.3g} s lies outside the record")
+    grid = np.linspace(start, stop, 20001)
+    supply = np.interp(grid, time, vdd * np.asarray(i_vdd, float)) + np.interp(grid, time, vref * np.asarray(i_vref, float))
+    return (float(np.mean(supply)) + vdd * ibias) * 1e3
+
+
+def format_figure(name, value):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        raise MeasureError(f"{name} has no value")
+    return f"{name} = {value:.6g}"
+
+
+def xor_excursion(time, wave, vdd, window):
+    """cco1's phase from one XOR phase-detector line (DR-6).
+
+    The XOR of the pair's taps is high for a share 2·Δφ1 of the time while Δφ1 lies in [0, 0.5]
+    cycle, so its high share over a window of a few XOR periods gives Δφ1. Returns the peak
+    excursion of Δφ1 from the middle of the range (0.25 cycle), in cycles, and the count of entries
+    into the ends of the range (share below 2% or above 98%), where the detector folds (slips).
+    """
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time[-1] - time[0] < 2 * window:
+        raise MeasureError("the record is shorter than two excursion windows")
+    grid = np.arange(time[0], time[-1], window / 50)
+    high = (np.interp(grid, time, wave) > vdd / 2).astype(float)
+    share = moving_average(high, 50)
+    excursion = float(np.max(np.abs(share - 0.5))) / 2
+    at_end = (share < 0.02) | (share > 0.98)
+    slips = int(at_end[0]) + int(np.sum(at_end[1:] & ~at_end[:-1]))
+    return excursion, slips

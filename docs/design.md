@@ -70,10 +70,13 @@ full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
 - First-order (feed-forward) path, while CLK is high (31.25 ns a period): Δf2 = f_A − f_B of cco2
   about 0.8 MHz per code of error (127 MHz/V at VX), so the code moves by about g = 0.8 of its
   error each clock. Slew: |Δf2| up to 8 to 10 MHz (gm saturated), 5 to 6 codes a clock on average.
-- Second-order path: cco1's Δf1 about 0.16 MHz per code of error (25 MHz/V) while CLK is high,
+- Second-order path: cco1's Δf1 about 0.35 MHz per code of error (55 MHz/V) while CLK is high,
   bounded at about ±0.6 MHz when gm saturates, so a full-scale step moves cco1 by less than 0.2
-  cycle (DR-6). PWM from 5 XOR taps: Δf2 up to ±1.25 MHz at the ends of the XOR range
-  (k2 = 32·1.25 MHz = 40 Mcode/s); a ramp of 1.8 FS in 128 clocks needs about 0.09 cycle of cco1.
+  cycle (DR-6). PWM from 5 XOR taps: Δf2 up to ±3 MHz at the ends of the XOR range
+  (k2 = 32·3 MHz ≈ 100 Mcode/s); a ramp of 1.8 FS in 128 clocks needs about 0.04 cycle of cco1.
+  A sampled-loop sketch with these numbers (gm as tanh, ideal rings and quantiser) gave a ramp
+  error of about 0.5% FS, most of it the type-2 loop's transient at the ramp's start, and a step
+  within 2% FS by clock 16; halving the second-order gain doubled the ramp error.
 - cco2: f2 ≈ 9 MHz per ring at tt (6 to 12 MHz), about 0.9 MHz per uA of ring current.
 - cco1: f1 ≈ 1.1 MHz per ring at tt, N = 5: 2N·f1 = 11 MHz, between multiples of f_CH; f1/f_CH
   = 0.55, f2/f_CLK = 0.56, f2/f1 = 8.2: none within 3% of p/q with p, q ≤ 6 (DR-4).

@@ -74,9 +74,11 @@ full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
   bounded at about ±0.6 MHz when gm saturates, so a full-scale step moves cco1 by less than 0.2
   cycle (DR-6). PWM from 5 XOR taps: Δf2 up to ±3 MHz at the ends of the XOR range
   (k2 = 32·3 MHz ≈ 100 Mcode/s); a ramp of 1.8 FS in 128 clocks needs about 0.04 cycle of cco1.
-  A sampled-loop sketch with these numbers (gm as tanh, ideal rings and quantiser) gave a ramp
-  error of about 0.5% FS, most of it the type-2 loop's transient at the ramp's start, and a step
-  within 2% FS by clock 16; halving the second-order gain doubled the ramp error.
+  The loop model's first cut (model/thinring_model.py: gm as tanh, ideal rings and quantiser; run
+  `python3 model/thinring_model.py`, model figures) gives a ramp error of 0.73% FS, most of it
+  the type-2 loop's transient at the ramp's start, a step within 2% FS from clock 15, and cco1
+  within 0.11 cycle of its middle; with half the second-order gain (--G1 27.5e6 --FP 1.5e6) the
+  ramp error is 1.52% FS.
 - cco2: f2 ≈ 9 MHz per ring at tt (6 to 12 MHz), about 0.9 MHz per uA of ring current.
 - cco1: f1 ≈ 1.1 MHz per ring at tt, N = 5: 2N·f1 = 11 MHz, between multiples of f_CH; f1/f_CH
   = 0.55, f2/f_CLK = 0.56, f2/f1 = 8.2: none within 3% of p/q with p, q ≤ 6 (DR-4).

@@ -7,6 +7,7 @@ Also the peak code, the spike count (DR-10) and cco1's peak excursion and slips 
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -52,6 +53,17 @@ def measure(path, vdd):
     }
 
 
+def analysis_seconds(log):
+    """ngspice's own analysis time, from the deck's log (the deck runs `rusage time`) (DR-13)."""
+    try:
+        found = re.findall(r"Total analysis time \(seconds\) = (\S+)", Path(log).read_text(errors="replace"))
+    except OSError as error:
+        raise m.MeasureError(f"can't read {log}: {error.strerror}") from None
+    if not found:
+        raise m.MeasureError(f"{log} has no analysis time")
+    return float(found[-1])
+
+
 def main():
     try:
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
@@ -59,6 +71,7 @@ def main():
         sys.exit(f"step: {missing} is not set: this post runs under signoff")
     try:
         figures = measure(folder / "step.txt", vdd)
+        figures["wall_s"] = analysis_seconds(folder / "run.log")
     except m.MeasureError as error:
         sys.exit(f"step: {error}")
     for name, value in figures.items():

@@ -1,0 +1,80 @@
+* noise: input-referred noise of chop_in + cnet + gm (with wire loads) by .noise, choppers held in phase 0
+* (CH = 0, GUARD = 0). The post (scripts/noise_post.py) folds the density with the chopper and guard timing.
+* The result is an estimate from .noise: ngspice has no periodic noise analysis.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/bias.spice
+.include ../build/xschem/chop_in.spice
+.include ../build/xschem/cnet.spice
+.include ../build/xschem/dacdrv.spice
+.include ../build/xschem/gm.spice
+
+Vdd  vdd  0 {vdd}
+Vddb vddb 0 {vdd}
+Iref vddb ibias 5u
+Xb ibias vbn vbp vcmx vddb 0 bias
+
+* input: common mode 0.9 V, differential source Vin, 1 kohm per side. The source resistors are the
+* bench's source impedance: noisy=0 keeps their noise (the source's, not the IP's) out of the figure.
+Vcm cm 0 0.9
+Vin vin 0 dc 0 ac 1
+Ep inps cm vin 0 0.5
+En inns cm vin 0 -0.5
+Rsp inps inp 1k noisy=0
+Rsn inns inn 1k noisy=0
+
+Vch ch 0 0
+Vchb chb 0 {vdd}
+Vg guard 0 0
+Vgb guardb 0 {vdd}
+Vrst rst 0 0
+
+Xci inp inn ch chb ap an vdd 0 chop_in
+
+* DAC at mid-scale (code 64 with CH = 0: line 17 high on the p side), drivers on VREF through 10 ohm / 10 nF
+Vref vrefs 0 {vref}
+Rref vrefs vref 10
+Cref vref 0 10n
+Vdh dh 0 {vdd}
+Vdl dl 0 0
+Xd dh dl dl dl dl dl dl dl dl dl dl dl dl dl dl dl dl dl
++  dl dh dh dh dh dh dh dh dh dh dh dh dh dh dh dh dh dh
++  bp17 bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++  bn17 bn16 bn15 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++  vref vdd 0 dacdrv
+Xc ap an bp17 bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++  bn17 bn16 bn15 bn14 bn13 bn12 bn11 bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0
++  vcmx rst vxp vxn 0 cnet
+
+* R_b noise: the kit's res_xhigh_po is silent in .noise (its body is a behavioural resistor), so its
+* 4kT/R_b is added as a stated estimate: a plain 2.95 Mohm beside each R_b whose conductance is
+* cancelled by a noiseless VCCS (no change to the operating point or the impedances).
+Rnp vxp vcmx 2.95meg
+Gnp vxp vcmx vxp vcmx -0.338983u
+Rnn vxn vcmx 2.95meg
+Gnn vxn vcmx vxn vcmx -0.338983u
+
+Xg vxp vxn ch chb guard guardb vbp vbn o1p o1n o2p o2n vdd 0 gm
+
+* next stage: cco1 nodes as diode-connected nfets; cco2 nodes held near 0.6 V by noiseless 10 kohm
+* loads, so the output is gm's differential current alone (the rings' own noise is cco2's budget)
+XL1P o1p o1p 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+XL1N o1n o1n 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+Vl2 vl2 0 0.6
+RL2P o2p vl2 10k noisy=0
+RL2N o2n vl2 10k noisy=0
+
+.control
+set num_threads=1
+op
+let vxp_v = v(vxp)
+let vxn_v = v(vxn)
+let vo2_v = v(o2p)
+print vxp_v vxn_v vo2_v
+ac dec 10 1k 100k
+let gain_1k = vm(o2p,o2n)[0]
+print gain_1k
+noise v(o2p,o2n) vin dec 40 100 100meg
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+.endc
+.end

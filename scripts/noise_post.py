@@ -1,0 +1,151 @@
+"""In-band input-referred noise of the chopped front end, an estimate from .noise.
+
+The noise bench holds the choppers in one phase and writes the input-referred density S(f) (V/rtHz)
+of chop_in + cnet + gm. In the circuit the output current is multiplied by the chopper c(t) (+-1,
+edges on every 4th falling CLK edge, f_CH = f_CLK/8) and by the guard window w(t) (1 while CLK is
+high, 0 while low; the guard shorts the outputs while CLK is low). The in-band power is then
+
+    v^2 = sum_n |P_n|^2 * int_{f_lo}^{f_hi} S^2(|n f_CH + f|) df / |W_0|^2
+
+with P_n the Fourier coefficients of c(t) w(t) over one chop period and W_0 the mean of w (the signal
+itself is integrated only while w = 1). With w = 1 this is the plan's 4/(pi^2 k^2) per sideband
+(DR-12): a white density comes back unchanged; with the 50% guard it comes back sqrt(2) higher.
+"""
+import cmath
+import math
+import os
+import sys
+
+F_CLK = 16e6          # design.md: 16 MHz clock
+CLK_PER_HALF_CHOP = 4  # CH changes on every 4th falling edge: f_CH = f_CLK/8
+F_LO, F_HI = 1e3, 125e3
+
+
+class NoiseDataError(RuntimeError):
+    pass
+
+
+def read_density(path):
+    """Reads wrdata output (frequency, density pairs). Fails clearly on a missing or garbled file."""
+    if not os.path.isfile(path):
+        raise NoiseDataError(f"noise density file missing: {path}")
+    freq, dens = [], []
+    with open(path) as fh:
+        for k, line in enumerate(fh, 1):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) < 2:
+                raise NoiseDataError(f"{path}:{k}: expected 'frequency density', got {line.strip()!r}")
+            try:
+                f, d = float(parts[0]), float(parts[1])
+            except ValueError:
+                raise NoiseDataError(f"{path}:{k}: not numbers: {line.strip()!r}")
+            if not (math.isfinite(f) and math.isfinite(d)) or f <= 0 or d < 0:
+                raise NoiseDataError(f"{path}:{k}: bad value: {line.strip()!r}")
+            if freq and f <= freq[-1]:
+                raise NoiseDataError(f"{path}:{k}: frequencies not increasing")
+            freq.append(f)
+            dens.append(d)
+    if len(freq) < 2:
+        raise NoiseDataError(f"{path}: fewer than two points")
+    return freq, dens
+
+
+def chop_segments(guard=True):
+    """c(t)*w(t) over one chop period as (t_start, t_end, value), time in units of T_CLK.
+    t = 0 is the falling CLK edge at which c turns +1; CLK is low for the first half period."""
+    segs = []
+    for k in range(2 * CLK_PER_HALF_CHOP):
+        c = 1.0 if k < CLK_PER_HALF_CHOP else -1.0
+        segs.append((k, k + 0.5, 0.0 if guard else c))   # CLK low: guard shorts the output
+        segs.append((k + 0.5, k + 1.0, c))               # CLK high
+    return segs
+
+
+def fourier(segs, n, period):
+    """P_n = (1/T) int_0^T x(t) exp(-j 2 pi n t / T) dt for a piecewise-constant x."""
+    if n == 0:
+        return sum(v * (b - a) for a, b, v in segs) / period
+    w = 2 * math.pi * n / period
+    acc = 0j
+    for a, b, v in segs:
+        if v:
+            acc += v * (cmath.exp(-1j * w * a) - cmath.exp(-1j * w * b)) / (1j * w)
+    return acc / period
+
+
+def _integrate_psd(freq, psd, a, b):
+    """int_a^b of the piecewise-linear PSD; outside the data the end values hold."""
+    if b <= a:
+        return 0.0
+
+    def at(x):
+        if x <= freq[0]:
+            return psd[0]
+        if x >= freq[-1]:
+            return psd[-1]
+        lo, hi = 0, len(freq) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if freq[mid] <= x:
+                lo = mid
+            else:
+                hi = mid
+        t = (x - freq[lo]) / (freq[hi] - freq[lo])
+        return psd[lo] + t * (psd[hi] - psd[lo])
+
+    xs = [a] + [f for f in freq if a < f < b] + [b]
+    return sum(0.5 * (at(x0) + at(x1)) * (x1 - x0) for x0, x1 in zip(xs, xs[1:]))
+
+
+def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need_fmax=40e6):
+    """Returns (v_rms, baseband-only v_rms) in volts."""
+    if freq[-1] < need_fmax:
+        raise NoiseDataError(f"density reaches only {freq[-1]:.3g} Hz; folding needs at least {need_fmax:.3g} Hz")
+    if freq[0] > f_lo:
+        raise NoiseDataError(f"density starts at {freq[0]:.3g} Hz, above the band's {f_lo:.3g} Hz")
+    period = 2 * CLK_PER_HALF_CHOP            # in T_CLK
+    f_ch = f_clk / period
+    segs = chop_segments(guard)
+    w0 = 0.5 if guard else 1.0                # mean of w: CLK high for half of every period
+    psd = [d * d for d in dens]
+    nmax = int((freq[-1] - f_hi) // f_ch)
+    total, used = 0.0, 0.0
+    base = 0.0
+    for n in range(-nmax, nmax + 1):
+        p2 = abs(fourier(segs, n, period)) ** 2
+        if p2 < 1e-15:
+            continue
+        if n >= 0:
+            a, b = n * f_ch + f_lo, n * f_ch + f_hi
+        else:
+            a, b = -n * f_ch - f_hi, -n * f_ch - f_lo
+        part = p2 * _integrate_psd(freq, psd, a, b)
+        total += part
+        used += p2
+        if n == 0:
+            base = part
+    # Parseval: sum of all |P_n|^2 = mean of (c w)^2; the sidebands beyond the data take the last density
+    mean_sq = sum(v * v * (b - a) for a, b, v in segs) / period
+    total += max(mean_sq - used, 0.0) * psd[-1] * (f_hi - f_lo)
+    return math.sqrt(total) / w0, math.sqrt(base) / w0
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_density.txt")
+    try:
+        freq, dens = read_density(path)
+        vn, vb = inband_noise(freq, dens, guard=True)
+    except NoiseDataError as e:
+        print(f"noise_post: error: {e}", file=sys.stderr)
+        return 1
+    print(f"vn_uvrms = {vn * 1e6:.3f}")
+    print(f"vn_baseband_uvrms = {vb * 1e6:.3f}")
+    print("note: vn_uvrms is an estimate from .noise with the choppers held in one phase, folded with the "
+          "chopper (f_CH = 2 MHz) and guard (50%) timing over 1 to 125 kHz")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,88 @@
+"""Known answers for the chopped-noise estimate of the noise bench."""
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import noise_post as npst  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+B = 125e3 - 1e3
+
+
+def test_white_unchanged_without_guard():
+    f, d = npst.read_density(os.path.join(CASES, "noise_white_10nv.txt"))
+    vn, vb = npst.inband_noise(f, d, guard=False)
+    assert vn == pytest.approx(10e-9 * math.sqrt(B), rel=0.01)
+    assert vb == pytest.approx(0.0, abs=1e-12)      # chopping leaves no baseband term
+
+
+def test_white_sqrt2_with_half_guard():
+    f, d = npst.read_density(os.path.join(CASES, "noise_white_10nv.txt"))
+    vn, _ = npst.inband_noise(f, d, guard=True)
+    assert vn == pytest.approx(math.sqrt(2) * 10e-9 * math.sqrt(B), rel=0.01)
+
+
+def _tone(fc, area, halfwidth=2e3):
+    """triangle of PSD with the given area centred on fc, zero elsewhere, density grid to 50 MHz"""
+    pts = sorted(set([100.0, 1e3, fc - halfwidth, fc, fc + halfwidth, 50e6]))
+    peak = area / halfwidth
+    dens = [math.sqrt(peak) if x == fc else 0.0 for x in pts]
+    return pts, dens
+
+
+@pytest.mark.parametrize("offset", [+20e3, -20e3])
+def test_tone_at_fch_folds_by_4_over_pi2(offset):
+    area = 1e-12                                      # V^2
+    f, d = _tone(2e6 + offset, area)
+    vn, _ = npst.inband_noise(f, d, guard=False)
+    assert vn ** 2 == pytest.approx(4 / math.pi ** 2 * area, rel=0.01)
+
+
+def test_tone_at_third_harmonic_folds_by_4_over_9pi2():
+    area = 1e-12
+    f, d = _tone(6e6 + 50e3, area)
+    vn, _ = npst.inband_noise(f, d, guard=False)
+    assert vn ** 2 == pytest.approx(4 / (9 * math.pi ** 2) * area, rel=0.01)
+
+
+def test_tone_at_even_harmonic_is_rejected_without_guard():
+    f, d = _tone(4e6 + 50e3, 1e-12)
+    vn, _ = npst.inband_noise(f, d, guard=False)
+    assert vn ** 2 < 1e-6 * 1e-12
+
+
+def test_missing_file_fails_clearly(tmp_path):
+    with pytest.raises(npst.NoiseDataError, match="missing"):
+        npst.read_density(str(tmp_path / "none.txt"))
+
+
+def test_garbled_file_fails_clearly():
+    with pytest.raises(npst.NoiseDataError, match="not numbers|bad value"):
+        npst.read_density(os.path.join(CASES, "noise_garbled.txt"))
+
+
+def test_short_grid_fails():
+    f, d = npst.read_density(os.path.join(CASES, "noise_short.txt"))
+    with pytest.raises(npst.NoiseDataError, match="folding needs"):
+        npst.inband_noise(f, d)
+
+
+def test_main_prints_figure_and_estimate_note():
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
+                        os.path.join(CASES, "noise_white_10nv.txt")], capture_output=True, text=True)
+    assert r.returncode == 0
+    line = [l for l in r.stdout.splitlines() if l.startswith("vn_uvrms = ")][0]
+    assert float(line.split("=")[1]) == pytest.approx(math.sqrt(2) * 10e-3 * math.sqrt(B), rel=0.01)
+    assert "estimate from .noise" in r.stdout
+
+
+def test_main_fails_on_garbled_input():
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
+                        os.path.join(CASES, "noise_garbled.txt")], capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "error" in r.stderr

@@ -17,3 +17,29 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - Cause: a slow second-order path: cco1 took tens of clocks to build the phase that the ramp
   needs, and the first-order path alone lags a ramp.
 - Fix: cco1 55 MHz/V and PWM ±3 MHz (model: 0.73% FS, `python3 model/thinring_model.py`).
+
+## Input pair threshold (gm, schematic, tt)
+- Seen: with pfet_01v8 in the input pair, |Vgs| was about 1 V and the tail node near 1.45 V,
+  too little headroom for the tail source at 1.71 V with VX at 0.5 V.
+- Cause: the standard pfet's threshold at the pair's low current density.
+- Fix: pfet_01v8_lvt for the pair.
+
+## Gain against bound of a plain pair (gm, schematic, tt)
+- Seen: the ratio of a pair's transconductance to its saturated current is (gm/Id)/2, at most
+  about 9.5 /V for this kit's pfet_01v8_lvt; the O1 path needs about 37 /V (47 uA/V bounded at
+  1.2 uA) and the O2 path 14 /V.
+- Cause: the bound and the gain come from the same tail current in a plain pair.
+- Fix: the O1 path is a diode stage with a bleed (voltage gain) driving a small pair whose tail
+  sets the bound. The O2 path keeps its gain, so its bound is ±18.5 uA, not 9 to 11 (gm bench,
+  tt); the loop model tolerates the larger bound (faster slew).
+
+## Mirror ratios from scaled widths (bias, schematic, tt)
+- Seen: a W=20 pfet beside a W=2 unit gave 7.5 uA for 10 uA expected; mirror ratios 12 to 25% off.
+- Cause: narrow-width effects at W = 1 and 2 um in the kit's binned models.
+- Fix: every mirror is built of unit instances, so ratios are counts.
+
+## res_xhigh_po makes no noise in .noise (noise bench, tt)
+- Seen: 1.9 nV/√Hz from R_b where 4kTR of 2.95 MΩ gives 221 nV/√Hz.
+- Cause: the kit's resistor body is a behavioural element that ngspice's .noise leaves silent.
+- Fix: the noise bench adds 4kT/R_b as a stated estimate (a plain resistor whose conductance a
+  noiseless controlled source cancels).

@@ -1,0 +1,188 @@
+// dsm_logic: the detector logic of thinring_dsm (cell "logic"; "logic" is an SV keyword).
+//
+// Extended-phase detector (EPD) on cco2's taps, blanking window, the 18 sampling flops, the
+// chopped DAC lines, DOUT, the chop divider and the reset.  Contracts: block contracts, "Timing
+// of one clock period" and "The code"; plan, "Signal path"; design review DR-1, DR-7 to DR-10.
+//
+// Cells that set timing or that must keep their structure (phase XORs, the delay chain, the
+// direction latch, the popcount adders, the matched DAC line gates, the chop divider and the
+// reset flop) are kit cells instantiated here; Yosys maps the rest onto sky130_fd_sc_hd.
+// The whole circuit is simulated as cell transistors, so every cell is paid for at every time
+// step: few cells, and little toggling at ring rate.
+//
+// Code: Φk = TAk ^ TBk, Uk = Φk ^ Q5, code = 16·cnt + ΣU (0..127), cnt = {Q7,Q6,Q5}.
+// Count: a Gray count m of 4 bits, m = n + 4, where n is the half-cycle count; n = 0..7 is the
+// 3-bit Gray count cnt of the contracts, and m = 0..3 / 12..15 track up to four half-cycles
+// past each end, so that the count comes back continuously out of saturation (DR-9).  The
+// count clamps at m = 0 and m = 15 (no wrap).  Gray: every step changes one flop, so a runt
+// event pulse at the window's edge leaves the old or the new count, never a corrupt one.
+module dsm_logic (
+  input  logic [14:0] TA,     // ring A taps of cco2
+  input  logic [14:0] TB,     // ring B taps of cco2
+  input  logic        CLK,    // 16 MHz
+  input  logic        RST_N,  // active-low reset
+  output logic [17:0] DP,     // DAC lines, p side: {Q7,Q6,Q5,U[14:0]} of the sample XOR CH
+  output logic [17:0] DN,     // DAC lines, n side: NOT DP, through matched XNOR gates
+  output logic        CH, CHB,          // chop, f_CLK/8, changes on falling CLK edges
+  output logic        GUARD, GUARDB,    // GUARD = 1 while CLK is low and during reset
+  output logic        RST, RSTB,        // reset of the analog blocks, released on a rising CLK
+  output logic [6:0]  DOUT              // code of the previous period's sample (see below)
+);
+
+  // ---------------------------------------------------------------- reset (DR-7)
+  // RST follows RST_N low at once and is released by the first rising CLK edge after RST_N
+  // rises (D = RST_N is 1 by then).  rstb is the asynchronous reset of every other flop.
+  logic rstq, rstb;
+  (* keep *) sky130_fd_sc_hd__dfrbp_2 u_rst (.CLK(CLK), .D(RST_N), .RESET_B(RST_N),
+                                             .Q(rstq), .Q_N(RST));
+  assign RSTB = rstq;
+  // about 45 reset pins: one buffer keeps the release edge under 0.3 ns
+  (* keep *) sky130_fd_sc_hd__buf_4 u_rstbuf (.A(rstq), .X(rstb));
+
+  // ---------------------------------------------------------------- clocks and window
+  // The window opens when clkn falls (CLK rising) and closes when clkd rises: about 2 ns at tt
+  // (1.5 to 3 ns at the corners) of three dlygate4sd3 (about 0.56 ns each at tt) and one
+  // dlygate4sd1 (0.22 ns).  clk_s0, after two cells (about 1.1 ns), gives the sampling edge.
+  logic clkn, clk1, clk_s0, clk3, clkd, clk_s0n, sclk;
+  (* keep *) sky130_fd_sc_hd__inv_2         u_clkn (.A(CLK),    .Y(clkn));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly1 (.A(CLK),    .X(clk1));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly2 (.A(clk1),   .X(clk_s0));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly3 (.A(clk_s0), .X(clk3));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd1_1 u_dly4 (.A(clk3),   .X(clkd));
+  // Sampling clock: low from the rising CLK edge until clk_s0 rises (about 1.2 ns), so the
+  // sampling flops' master latches follow the ring-rate Φ lines only during that interval.
+  (* keep *) sky130_fd_sc_hd__or2_4 u_sclk (.A(clkn), .B(clk_s0), .X(sclk));
+  (* keep *) sky130_fd_sc_hd__inv_1 u_s0n  (.A(clk_s0), .Y(clk_s0n));
+
+  // ---------------------------------------------------------------- phase lines
+  logic [14:0] phi;
+  for (genvar k = 0; k < 15; k++) begin : g_phi
+    (* keep *) sky130_fd_sc_hd__xor2_1 u_phi (.A(TA[k]), .B(TB[k]), .X(phi[k]));
+  end
+
+  // ---------------------------------------------------------------- level detectors
+  // AND(U) = Q5 ? NOR(Φ) : AND(Φ) and NOR(U) = Q5 ? AND(Φ) : NOR(Φ).  The direction latch is
+  // kept on Φ: e = 1 when AND(Φ) was last high, 0 when NOR(Φ) was (or in reset).  The serving
+  // direction, "UP when AND(U) was last high", is then e XOR Q5, and it needs no gate: in the
+  // Gray count a fold at AND(Φ) always toggles bit 0 and a fold at NOR(Φ) always the bit left
+  // of the lowest 1, whichever way the phase goes (see the count below).
+  logic set_n, any_phi, e, eb;
+  assign set_n   = ~(&phi & rstb);   // AND(Φ), masked in reset
+  assign any_phi = |phi;             // NOT NOR(Φ)
+  // NAND set-reset latch: set_n sets e, NOR(Φ) or reset clears it (reset wins).
+  (* keep *) sky130_fd_sc_hd__nand2_1 u_e  (.A(set_n), .B(eb), .Y(e));
+  (* keep *) sky130_fd_sc_hd__nand3_1 u_eb (.A(any_phi), .B(rstb), .C(e), .Y(eb));
+
+  // ---------------------------------------------------------------- lead (DR-8)
+  // lead = 1 when ring B leads ring A.  A rising-edge flop on TA0 takes TB0 and a falling-edge
+  // one takes NOT TB0; the one that took the last TA0 edge is selected by TA0 itself.  Both sit
+  // at the fold exactly where they can go metastable, so lead is re-timed by a second flop on
+  // the next tap edge: TA0 XOR TA1 rises one stage delay (T2/30, about 3.7 ns at tt) after each
+  // TA0 edge.
+  logic lead_r, lead_f, lead_m, rclk, lead;
+  always_ff @(posedge TA[0] or negedge rstb)
+    if (!rstb) lead_r <= 1'b0; else lead_r <= TB[0];
+  always_ff @(negedge TA[0] or negedge rstb)
+    if (!rstb) lead_f <= 1'b0; else lead_f <= ~TB[0];
+  assign lead_m = TA[0] ? lead_r : lead_f;
+  assign rclk   = TA[0] ^ TA[1];
+  always_ff @(posedge rclk or negedge rstb)
+    if (!rstb) lead <= 1'b0; else lead <= lead_m;
+
+  // ---------------------------------------------------------------- request and count
+  // REQ = lead XOR Q5 is a level; an event is REQ outside the window, and its rising edge
+  // clocks the count.  The count's new Q5 clears REQ, which ends the pulse.  A request met by
+  // the window is held until it closes (deferred, never dropped); served, it is gone (never
+  // doubled).  Reset: m = 8 (n = 4, Gray 1100), lead = 0, e = 0 (cnt = lead ? 3 : 4 once the
+  // first TA0 edge has set lead).
+  // The event is the counter's clock: REQ and its gate are kit cells, so that no synthesis
+  // can fold them into a two-level form with a hazard.  A single input changes at a time
+  // (lead, or one Gray bit), so the XOR tree gives clean edges.
+  logic [3:0] g;       // Gray code of m
+  logic p01, p23l, req, ev;
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_p01  (.A(g[0]), .B(g[1]), .X(p01));
+  (* keep *) sky130_fd_sc_hd__xor3_1 u_p23l (.A(g[2]), .B(g[3]), .C(lead), .X(p23l));
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_req  (.A(p01), .B(p23l), .X(req));       // lead XOR Q5
+  // clkn and clkd both low = inside the window: the event waits
+  (* keep *) sky130_fd_sc_hd__o21a_1 u_ev   (.A1(clkn), .A2(clkd), .B1(req), .X(ev));
+  always_ff @(posedge ev or negedge rstb)
+    if (!rstb) g <= 4'b1100;
+    else begin
+      g[0] <= g[0] ^ e;                               // fold at AND(Φ)
+      g[1] <= g[1] ^ (~e &  g[0]);                    // fold at NOR(Φ): left of lowest 1
+      g[2] <= g[2] ^ (~e & ~g[0] &  g[1]);
+      g[3] <= g[3] ^ (~e & ~g[0] & ~g[1] & g[2]);     // m = 0 and 15 toggle nothing: clamp
+    end
+
+  // ---------------------------------------------------------------- sampling (DR-10)
+  // 18 flops take Φ and the count at sclk's rising edge, about 1.2 ns into the window: after
+  // a last event's clock-to-Q and the parity XORs, and while events are held.  Gray bit 2 of m
+  // is 1 exactly in range (m = 4..11).  Past an end the sample is forced to full scale: Φs = 0
+  // and count 7 (Gray 1110, Q5 = 1, so U = 1: code 127) or 0 (Gray 0110, Q5 = 0: code 0).
+  // The Φ flops and s0 are cleared from the sampling edge to the window's end (rb_s);
+  // s1 takes 1.  The sampled Gray bit 2 is then always 1 and is not stored.
+  logic [14:0] ps;
+  logic s0, s1, s3, rb_s;
+  assign rb_s = rstb & (g[2] | clk_s0n | clkd);
+  always_ff @(posedge sclk or negedge rb_s)
+    if (!rb_s) begin ps <= '0; s0 <= 1'b0; end
+    else begin ps <= phi; s0 <= g[0]; end
+  always_ff @(posedge sclk or negedge rstb)
+    if (!rstb) begin s1 <= 1'b0; s3 <= 1'b1; end   // reset sample: m = 8, code 64
+    else begin s1 <= g[1] | ~g[2]; s3 <= g[3]; end
+
+  // Binary of the sample: Q7 = s3, Q6 = NOT (s3 XOR s1), Q5 = Q6 XOR s0.
+  logic q7s, q6s, q5s, z;
+  assign q7s = s3;
+  assign q6s = ~(s3 ^ s1);
+  assign q5s = q6s ^ s0;
+
+  // ---------------------------------------------------------------- DAC lines
+  // DP = line XOR CH, DN = NOT DP, each from its own XOR / XNOR (equal delay from both inputs).
+  // Unary line k: Uk = Φsk XOR Q5s, so DPk = Φsk XOR z with z = Q5s XOR CH (fan-out 30: x4).
+  (* keep *) sky130_fd_sc_hd__xor2_4 u_z (.A(q5s), .B(CH), .X(z));
+  for (genvar k = 0; k < 15; k++) begin : g_dac
+    (* keep *) sky130_fd_sc_hd__xor2_1  u_p (.A(ps[k]), .B(z), .X(DP[k]));
+    (* keep *) sky130_fd_sc_hd__xnor2_1 u_n (.A(ps[k]), .B(z), .Y(DN[k]));
+  end
+  logic [2:0] qs;
+  assign qs = {q7s, q6s, q5s};
+  for (genvar k = 0; k < 3; k++) begin : g_dacb
+    (* keep *) sky130_fd_sc_hd__xor2_1  u_p (.A(qs[k]), .B(CH), .X(DP[15+k]));
+    (* keep *) sky130_fd_sc_hd__xnor2_1 u_n (.A(qs[k]), .B(CH), .Y(DN[15+k]));
+  end
+
+  // ---------------------------------------------------------------- DOUT
+  // Σ = popcount of Φs by 11 full adders; ΣU = Q5s ? 15 − Σ : Σ = Σ XOR Q5s.
+  // DOUT = 16·cnt + ΣU of the sample, registered on the next rising CLK edge: DOUT after
+  // rising edge k+1 is the code sampled about 1.2 ns after rising edge k (one clock of latency).
+  logic [4:0] sa, ca;
+  logic       sb0, cb0, cb1, sc0, cc0, sc1, cc1, cc2;
+  logic [3:0] sum;
+  for (genvar k = 0; k < 5; k++) begin : g_fa
+    (* keep *) sky130_fd_sc_hd__fa_1 u_a (.A(ps[3*k]), .B(ps[3*k+1]), .CIN(ps[3*k+2]),
+                                          .SUM(sa[k]), .COUT(ca[k]));
+  end
+  (* keep *) sky130_fd_sc_hd__fa_1 u_b0 (.A(sa[0]), .B(sa[1]), .CIN(sa[2]), .SUM(sb0), .COUT(cb0));
+  (* keep *) sky130_fd_sc_hd__fa_1 u_b1 (.A(sa[3]), .B(sa[4]), .CIN(sb0), .SUM(sum[0]), .COUT(cb1));
+  (* keep *) sky130_fd_sc_hd__fa_1 u_c0 (.A(ca[0]), .B(ca[1]), .CIN(ca[2]), .SUM(sc0), .COUT(cc0));
+  (* keep *) sky130_fd_sc_hd__fa_1 u_c1 (.A(ca[3]), .B(ca[4]), .CIN(cb0), .SUM(sc1), .COUT(cc1));
+  (* keep *) sky130_fd_sc_hd__fa_1 u_c2 (.A(sc0), .B(sc1), .CIN(cb1), .SUM(sum[1]), .COUT(cc2));
+  (* keep *) sky130_fd_sc_hd__fa_1 u_d0 (.A(cc0), .B(cc1), .CIN(cc2), .SUM(sum[2]), .COUT(sum[3]));
+
+  always_ff @(posedge CLK or negedge rstb)
+    if (!rstb) DOUT <= 7'd64;
+    else       DOUT <= {q7s, q6s, q5s, sum ^ {4{q5s}}};
+
+  // ---------------------------------------------------------------- chop and guard
+  // Ripple divider on falling CLK edges: c0 toggles on each, c1 on every 2nd, CH on every 4th
+  // (f_CLK/8).  CH and CHB are the Q and Q_N of one flop.  CH changes three clock-to-Q delays
+  // after CLK falls; GUARD rises one gate after it, so GUARD is up first.
+  logic c0, c0n, c1, c1n;
+  (* keep *) sky130_fd_sc_hd__dfrbp_1 u_div0 (.CLK(clkn), .D(c0n), .RESET_B(rstb), .Q(c0), .Q_N(c0n));
+  (* keep *) sky130_fd_sc_hd__dfrbp_1 u_div1 (.CLK(c0n),  .D(c1n), .RESET_B(rstb), .Q(c1), .Q_N(c1n));
+  (* keep *) sky130_fd_sc_hd__dfrbp_2 u_ch (.CLK(c1n),  .D(CHB), .RESET_B(rstb), .Q(CH), .Q_N(CHB));
+  (* keep *) sky130_fd_sc_hd__nand2_2 u_guard  (.A(CLK), .B(rstb), .Y(GUARD));
+  (* keep *) sky130_fd_sc_hd__and2_2  u_guardb (.A(CLK), .B(rstb), .X(GUARDB));
+
+endmodule

@@ -1,5 +1,7 @@
 * noise: input-referred noise of chop_in + cnet + gm (with wire loads) by .noise, choppers held in phase 0
-* (CH = 0, GUARD = 0). The post (scripts/noise_post.py) folds the density with the chopper and guard timing.
+* (CH = 0, GUARD = 0), at both of gm's outputs: O1 (differential current into cco1, the second-order path
+* that carries the loop's gain in the band) and O2 (into cco2, the feed-forward path). The post
+* (scripts/noise_post.py) folds each density with the chopper and guard timing.
 * The result is an estimate from .noise: ngspice has no periodic noise analysis.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/bias.spice
@@ -55,10 +57,11 @@ Gnn vxn vcmx vxn vcmx -0.338983u
 
 Xg vxp vxn ch chb guard guardb vbp vbn o1p o1n o2p o2n vdd 0 gm
 
-* next stage: cco1 nodes as diode-connected nfets; cco2 nodes held near 0.6 V by noiseless 10 kohm
-* loads, so the output is gm's differential current alone (the rings' own noise is cco2's budget)
-XL1P o1p o1p 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-XL1N o1n o1n 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
+* next stage: cco1 and cco2 nodes held near their operating levels (0.65 and 0.6 V) by noiseless 10 kohm
+* loads, so each output is gm's differential current alone (the rings' own noise is their cells' budget)
+Vl1 vl1 0 0.65
+RL1P o1p vl1 10k noisy=0
+RL1N o1n vl1 10k noisy=0
 Vl2 vl2 0 0.6
 RL2P o2p vl2 10k noisy=0
 RL2N o2n vl2 10k noisy=0
@@ -68,13 +71,19 @@ set num_threads=1
 op
 let vxp_v = v(vxp)
 let vxn_v = v(vxn)
+let vo1_v = v(o1p)
 let vo2_v = v(o2p)
-print vxp_v vxn_v vo2_v
+print vxp_v vxn_v vo1_v vo2_v
 ac dec 10 1k 100k
-let gain_1k = vm(o2p,o2n)[0]
-print gain_1k
-noise v(o2p,o2n) vin dec 40 100 100meg
+* each output's differential current per volt of differential input at 100 kHz (above R_b's corner)
+let gm_o1_in_uav = vm(o1p,o1n)[20]/10k*1e6
+let gm_o2_in_uav = vm(o2p,o2n)[20]/10k*1e6
+print gm_o1_in_uav gm_o2_in_uav
+noise v(o1p,o1n) vin dec 40 100 100meg
 setplot noise1
-wrdata noise_density.txt inoise_spectrum
+wrdata noise_o1.txt inoise_spectrum
+noise v(o2p,o2n) vin dec 40 100 100meg
+setplot noise3
+wrdata noise_o2.txt inoise_spectrum
 .endc
 .end

@@ -1,7 +1,10 @@
 """In-band input-referred noise of the chopped front end, an estimate from .noise.
 
 The noise bench holds the choppers in one phase and writes the input-referred density S(f) (V/rtHz)
-of chop_in + cnet + gm. In the circuit the output current is multiplied by the chopper c(t) (+-1,
+of chop_in + cnet + gm at each of gm's two outputs: O1 (noise_o1.txt, the differential current into
+cco1, the second-order path) and O2 (noise_o2.txt, into cco2, the feed-forward path). In the band the
+second-order path carries the loop's gain and above about 0.8 MHz the feed-forward path does, so the
+noise row is the larger of the two in-band figures; each is printed. In the circuit the output current is multiplied by the chopper c(t) (+-1,
 edges on every 4th falling CLK edge, f_CH = f_CLK/8) and by the guard window w(t) (1 while CLK is
 high, 0 while low; the guard shorts the outputs while CLK is low). The in-band power is then
 
@@ -132,18 +135,37 @@ def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need
     return math.sqrt(total) / w0, math.sqrt(base) / w0
 
 
+def larger_of(vn_o1, vn_o2):
+    """The noise row: the larger of the two paths' in-band figures, with the path's name."""
+    for v in (vn_o1, vn_o2):
+        if not (isinstance(v, float) and math.isfinite(v) and v >= 0):
+            raise NoiseDataError(f"not a noise figure: {v!r}")
+    return (vn_o1, "O1") if vn_o1 >= vn_o2 else (vn_o2, "O2")
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_density.txt")
+    if len(argv) == 3:
+        p1, p2 = argv[1], argv[2]
+    elif len(argv) == 1:
+        d = os.environ.get("SIGNOFF_DIR", ".")
+        p1, p2 = os.path.join(d, "noise_o1.txt"), os.path.join(d, "noise_o2.txt")
+    else:
+        print("usage: noise_post.py [noise_o1.txt noise_o2.txt]", file=sys.stderr)
+        return 2
     try:
-        freq, dens = read_density(path)
-        vn, vb = inband_noise(freq, dens, guard=True)
+        vn1, _ = inband_noise(*read_density(p1), guard=True)
+        vn2, _ = inband_noise(*read_density(p2), guard=True)
+        vn, path = larger_of(vn1, vn2)
     except NoiseDataError as e:
         print(f"noise_post: error: {e}", file=sys.stderr)
         return 1
+    print(f"vn_o1_uvrms = {vn1 * 1e6:.3f}")
+    print(f"vn_o2_uvrms = {vn2 * 1e6:.3f}")
     print(f"vn_uvrms = {vn * 1e6:.3f}")
-    print(f"vn_baseband_uvrms = {vb * 1e6:.3f}")
-    print("note: vn_uvrms is an estimate from .noise with the choppers held in one phase, folded with the "
-          "chopper (f_CH = 2 MHz) and guard (50%) timing over 1 to 125 kHz")
+    print(f"note: vn_uvrms is the larger of vn_o1_uvrms (second-order path into cco1, which carries the loop's "
+          f"gain in the band) and vn_o2_uvrms (feed-forward path into cco2); here {path}. Each is an estimate "
+          "from .noise with the choppers held in one phase, folded with the chopper (f_CH = 2 MHz) and guard "
+          "(50%) timing over 1 to 125 kHz")
     return 0
 
 

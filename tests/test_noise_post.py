@@ -72,17 +72,50 @@ def test_short_grid_fails():
         npst.inband_noise(f, d)
 
 
-def test_main_prints_figure_and_estimate_note():
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
-                        os.path.join(CASES, "noise_white_10nv.txt")], capture_output=True, text=True)
-    assert r.returncode == 0
-    line = [l for l in r.stdout.splitlines() if l.startswith("vn_uvrms = ")][0]
-    assert float(line.split("=")[1]) == pytest.approx(math.sqrt(2) * 10e-3 * math.sqrt(B), rel=0.01)
+def _run(o1, o2):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
+                           os.path.join(CASES, o1), os.path.join(CASES, o2)], capture_output=True, text=True)
+
+
+def _figures(stdout):
+    return {l.split("=")[0].strip(): float(l.split("=")[1]) for l in stdout.splitlines() if l.startswith("vn_")}
+
+
+W10 = math.sqrt(2) * 10e-3 * math.sqrt(B)           # uV rms of a 10 nV/rtHz white density with the guard
+
+
+@pytest.mark.parametrize("o1, o2, big, which", [("noise_white_10nv.txt", "noise_white_20nv.txt", "vn_o2_uvrms", "O2"),
+                                                ("noise_white_20nv.txt", "noise_white_10nv.txt", "vn_o1_uvrms", "O1")])
+def test_main_prints_both_paths_and_the_larger(o1, o2, big, which):
+    r = _run(o1, o2)
+    assert r.returncode == 0, r.stderr
+    f = _figures(r.stdout)
+    assert f[big] == pytest.approx(2 * W10, rel=0.01)
+    assert min(f["vn_o1_uvrms"], f["vn_o2_uvrms"]) == pytest.approx(W10, rel=0.01)
+    assert f["vn_uvrms"] == pytest.approx(2 * W10, rel=0.01)
+    assert "larger of" in r.stdout and f"here {which}" in r.stdout
     assert "estimate from .noise" in r.stdout
 
 
+def test_larger_of_both_orders():
+    assert npst.larger_of(3e-6, 5e-6) == (5e-6, "O2")
+    assert npst.larger_of(5e-6, 3e-6) == (5e-6, "O1")
+
+
+def test_larger_of_refuses_a_garbled_figure():
+    with pytest.raises(npst.NoiseDataError):
+        npst.larger_of(float("nan"), 1e-6)
+
+
 def test_main_fails_on_garbled_input():
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
-                        os.path.join(CASES, "noise_garbled.txt")], capture_output=True, text=True)
+    r = _run("noise_white_10nv.txt", "noise_garbled.txt")
     assert r.returncode != 0
     assert "error" in r.stderr
+
+
+def test_main_fails_on_missing_path_file(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
+                        os.path.join(CASES, "noise_white_10nv.txt"), str(tmp_path / "noise_o2.txt")],
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "missing" in r.stderr

@@ -81,9 +81,17 @@ let gm_o2_in_uav = vm(o2p,o2n)[20]/10k*1e6
 print gm_o1_in_uav gm_o2_in_uav
 noise v(o1p,o1n) vin dec 40 100 100meg
 setplot noise1
-wrdata noise_o1.txt inoise_spectrum
+wrdata noise_o1.txt inoise_spectrum onoise_spectrum
 noise v(o2p,o2n) vin dec 40 100 100meg
 setplot noise3
-wrdata noise_o2.txt inoise_spectrum
+wrdata noise_o2.txt inoise_spectrum onoise_spectrum
+* complex gain of each path from the input (phase included: the post weighs the signal at the harmonics of f_CH)
+ac dec 40 100 100meg
+let g1re = real(v(o1p,o1n))
+let g1im = imag(v(o1p,o1n))
+let g2re = real(v(o2p,o2n))
+let g2im = imag(v(o2p,o2n))
+wrdata gain_o1.txt g1re g1im
+wrdata gain_o2.txt g2re g2im
 .endc
 .end

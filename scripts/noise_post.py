@@ -28,30 +28,72 @@ class NoiseDataError(RuntimeError):
     pass
 
 
-def read_density(path):
-    """Reads wrdata output (frequency, density pairs). Fails clearly on a missing or garbled file."""
+def read_noise(path):
+    """Reads wrdata output: 'frequency density' (input-referred only) or 'frequency input-referred
+    frequency output' (ngspice's layout for two vectors). Returns (freq, in_density, out_density or None).
+    Fails clearly on a missing or garbled file."""
     if not os.path.isfile(path):
         raise NoiseDataError(f"noise density file missing: {path}")
-    freq, dens = [], []
+    freq, dens, outd = [], [], []
+    ncol = None
     with open(path) as fh:
         for k, line in enumerate(fh, 1):
             parts = line.split()
             if not parts:
                 continue
-            if len(parts) < 2:
-                raise NoiseDataError(f"{path}:{k}: expected 'frequency density', got {line.strip()!r}")
+            if len(parts) not in (2, 4) or (ncol is not None and len(parts) != ncol):
+                raise NoiseDataError(f"{path}:{k}: expected 'frequency density' or 'frequency in frequency out', "
+                                     f"got {line.strip()!r}")
+            ncol = len(parts)
             try:
-                f, d = float(parts[0]), float(parts[1])
+                vals = [float(x) for x in parts]
             except ValueError:
                 raise NoiseDataError(f"{path}:{k}: not numbers: {line.strip()!r}")
-            if not (math.isfinite(f) and math.isfinite(d)) or f <= 0 or d < 0:
+            f, d = vals[0], vals[1]
+            if not all(math.isfinite(v) for v in vals) or f <= 0 or d < 0 or (ncol == 4 and (vals[2] != f or vals[3] < 0)):
                 raise NoiseDataError(f"{path}:{k}: bad value: {line.strip()!r}")
             if freq and f <= freq[-1]:
                 raise NoiseDataError(f"{path}:{k}: frequencies not increasing")
             freq.append(f)
             dens.append(d)
+            if ncol == 4:
+                outd.append(vals[3])
     if len(freq) < 2:
         raise NoiseDataError(f"{path}: fewer than two points")
+    if ncol == 4 and any(d == 0 for d in dens):
+        raise NoiseDataError(f"{path}: zero input-referred density next to an output density (no gain)")
+    return freq, dens, (outd if ncol == 4 else None)
+
+
+def read_gain(path):
+    """Reads the complex gain of a path (wrdata of its real and imaginary parts: f re f im)."""
+    freq, re, _ = None, None, None
+    if not os.path.isfile(path):
+        raise NoiseDataError(f"gain file missing: {path}")
+    freq, gain = [], []
+    with open(path) as fh:
+        for k, line in enumerate(fh, 1):
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                vals = [float(x) for x in parts]
+            except ValueError:
+                raise NoiseDataError(f"{path}:{k}: not numbers: {line.strip()!r}")
+            if len(vals) != 4 or vals[2] != vals[0] or not all(math.isfinite(v) for v in vals) or vals[0] <= 0:
+                raise NoiseDataError(f"{path}:{k}: expected 'f re f im', got {line.strip()!r}")
+            if freq and vals[0] <= freq[-1]:
+                raise NoiseDataError(f"{path}:{k}: frequencies not increasing")
+            freq.append(vals[0])
+            gain.append(complex(vals[1], vals[3]))
+    if len(freq) < 2:
+        raise NoiseDataError(f"{path}: fewer than two points")
+    return freq, gain
+
+
+def read_density(path):
+    """The input-referred density alone: (freq, density)."""
+    freq, dens, _ = read_noise(path)
     return freq, dens
 
 
@@ -102,8 +144,38 @@ def _integrate_psd(freq, psd, a, b):
     return sum(0.5 * (at(x0) + at(x1)) * (x1 - x0) for x0, x1 in zip(xs, xs[1:]))
 
 
-def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need_fmax=40e6):
-    """Returns (v_rms, baseband-only v_rms) in volts."""
+def _interp(freq, vals, x):
+    if x <= freq[0]:
+        return vals[0]
+    if x >= freq[-1]:
+        return vals[-1]
+    lo, hi = 0, len(freq) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if freq[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    t = (x - freq[lo]) / (freq[hi] - freq[lo])
+    return vals[lo] + t * (vals[hi] - vals[lo])
+
+
+def nmax_sig(freq, f_ch):
+    """harmonics of f_CH inside the data"""
+    return int(freq[-1] // f_ch)
+
+
+def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need_fmax=40e6, out=None, gain=None):
+    """Returns (v_rms, baseband-only v_rms) in volts.
+
+    With only the input-referred density the path's gain is taken as flat. With the output density
+    too (out), the gain |G(f)| = out/in is known: the output noise is folded by the demodulator and
+    divided by the signal's gain through the chopper pair, G_eff = sum_n Re(C_n conj(P_n)) |G(|n| f_CH)|
+    (C_n: coefficients of c(t), P_n: of c(t) w(t)), so output noise where the path's gain has rolled
+    off is not inflated by dividing it by that small gain (the signal is carried at the odd harmonics
+    of f_CH, not at the noise's own frequency). With gain = (freq, complex gain) the phase is included:
+    G_eff = sum_n C_n conj(P_n) G(n f_CH), G(-f) = conj(G(f)). A flat gain gives the same figure as
+    without out."""
     if freq[-1] < need_fmax:
         raise NoiseDataError(f"density reaches only {freq[-1]:.3g} Hz; folding needs at least {need_fmax:.3g} Hz")
     if freq[0] > f_lo:
@@ -112,6 +184,25 @@ def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need
     f_ch = f_clk / period
     segs = chop_segments(guard)
     w0 = 0.5 if guard else 1.0                # mean of w: CLK high for half of every period
+    if out is not None:
+        csegs = chop_segments(False)
+        mgain = [o / d for o, d in zip(out, dens)]
+        cgain = gain
+        geff = 0.0
+        for n in range(-nmax_sig(freq, f_ch), nmax_sig(freq, f_ch) + 1):
+            if n == 0:
+                continue
+            cp = fourier(csegs, n, period) * fourier(segs, n, period).conjugate()
+            if cgain is None:
+                geff += cp.real * _interp(freq, mgain, abs(n) * f_ch)
+            else:
+                gf, gv = cgain
+                g = complex(_interp(gf, [v.real for v in gv], abs(n) * f_ch), _interp(gf, [v.imag for v in gv], abs(n) * f_ch))
+                geff += (cp * (g if n > 0 else g.conjugate())).real
+        if not geff > 0:
+            raise NoiseDataError("the path's signal gain through the chopper pair is not positive")
+        w0 = geff
+        dens = out
     psd = [d * d for d in dens]
     nmax = int((freq[-1] - f_hi) // f_ch)
     total, used = 0.0, 0.0
@@ -153,8 +244,13 @@ def main(argv):
         print("usage: noise_post.py [noise_o1.txt noise_o2.txt]", file=sys.stderr)
         return 2
     try:
-        vn1, _ = inband_noise(*read_density(p1), guard=True)
-        vn2, _ = inband_noise(*read_density(p2), guard=True)
+        vns = []
+        for pth in (p1, p2):
+            f, d, o = read_noise(pth)
+            gpath = os.path.join(os.path.dirname(pth), os.path.basename(pth).replace("noise_", "gain_"))
+            g = read_gain(gpath) if (o is not None and os.path.isfile(gpath)) else None
+            vns.append(inband_noise(f, d, guard=True, out=o, gain=g)[0])
+        vn1, vn2 = vns
         vn, path = larger_of(vn1, vn2)
     except NoiseDataError as e:
         print(f"noise_post: error: {e}", file=sys.stderr)
@@ -164,8 +260,8 @@ def main(argv):
     print(f"vn_uvrms = {vn * 1e6:.3f}")
     print(f"note: vn_uvrms is the larger of vn_o1_uvrms (second-order path into cco1, which carries the loop's "
           f"gain in the band) and vn_o2_uvrms (feed-forward path into cco2); here {path}. Each is an estimate "
-          "from .noise with the choppers held in one phase, folded with the chopper (f_CH = 2 MHz) and guard "
-          "(50%) timing over 1 to 125 kHz")
+          "from .noise with the choppers held in one phase: the output noise folded with the chopper (f_CH = 2 MHz) "
+          "and guard (50%) timing over 1 to 125 kHz, divided by the path's signal gain (with its phase) through the chopper pair")
     return 0
 
 

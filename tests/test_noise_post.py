@@ -119,3 +119,34 @@ def test_main_fails_on_missing_path_file(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert "missing" in r.stderr
+
+
+def _noise(name):
+    return npst.read_noise(os.path.join(CASES, name))
+
+
+def test_output_density_with_flat_gain_matches_input_referred():
+    f, d, o = _noise("noise_fe_gain100.txt")
+    vn, _ = npst.inband_noise(f, d, guard=True, out=o)
+    assert vn == pytest.approx(math.sqrt(2) * 10e-9 * math.sqrt(B), rel=0.01)
+
+
+def test_rolled_off_gain_does_not_inflate_the_figure():
+    # the output noise is the same as with gain 100; only the gain far above f_CH has fallen
+    f, d, o = _noise("noise_fe_rolloff.txt")
+    vn, _ = npst.inband_noise(f, d, guard=True, out=o)
+    assert vn == pytest.approx(math.sqrt(2) * 10e-9 * math.sqrt(B), rel=0.02)
+    old, _ = npst.inband_noise(f, d, guard=True)        # input-referred folding would read far higher
+    assert old > 3 * vn
+
+
+def test_phase_lag_of_60_degrees_doubles_the_figure_without_guard():
+    f, d, o = _noise("noise_fe_gain100.txt")
+    g = npst.read_gain(os.path.join(CASES, "gain_fe_lag60.txt"))
+    vn, _ = npst.inband_noise(f, d, guard=False, out=o, gain=g)
+    assert vn == pytest.approx(2 * 10e-9 * math.sqrt(B), rel=0.01)   # G_eff = G cos 60 deg
+
+
+def test_garbled_gain_file_fails_clearly():
+    with pytest.raises(npst.NoiseDataError, match="expected 'f re f im'|not numbers"):
+        npst.read_gain(os.path.join(CASES, "noise_white_10nv.txt"))

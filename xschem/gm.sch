@@ -19,200 +19,214 @@ C {devices/opin.sym} -400 0 0 0 {name=p11 lab=O2P}
 C {devices/opin.sym} -400 20 0 0 {name=p12 lab=O2N}
 C {devices/iopin.sym} -400 40 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -400 60 0 0 {name=p14 lab=VSS}
-T {One wide pfet_01v8_lvt pair in weak inversion (low Vth: headroom at ss, 1.71 V, -40 C with VX at 0.5 V), split in two taps:} -400 -240 0 0 0.22 0.22 {}
-T {O2 tap (MA): drains straight into unit nfet current sinks, about 0.14 mS to O2, about 0.5 uA DC into each O2 node.} -400 -228 0 0 0.22 0.22 {}
-T {O1 tap (MC): drains into a bleed sink plus a small nfet diode (gain about 3 in voltage), which drives a small} -400 -216 0 0 0.22 0.22 {}
-T {lvt pair whose tail (about 1.2 uA) bounds I(O1P) - I(O1N) (DR-6); fixed pfet sources ahead of the demodulator carry} -400 -204 0 0 0.22 0.22 {}
-T {cco1's DC bias (about 2 uA a node), so every current into cco1 passes the demodulator (DR-11). No CMFB loop.} -400 -192 0 0 0.22 0.22 {}
-T {Noise: the wide pair sets it (gm/Id near 19); loads are long unit devices (L = 4). Signs: VXP > VXN gives I(O2P) > I(O2N), I(O1P) > I(O1N) at CH = 0.} -400 -180 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT[23:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {One wide pfet_01v8_lvt pair in weak inversion (low Vth: headroom at ss, 1.71 V, -40 C with VX at 0.5 V), split in two taps.} -400 -240 0 0 0.22 0.22 {}
+T {O2 tap (MA): drains straight into nfet current sinks; about 0.14 mS to O2, a small positive DC into each O2 node.} -400 -228 0 0 0.22 0.22 {}
+T {O1 tap (MC), the larger share: in the band the O1 path carries the loop's gain, so its input-referred noise is the row.} -400 -216 0 0 0.22 0.22 {}
+T {It drains into a load of nfet diodes and cross-coupled nfets (3 and 2 units a side, voltage gain about 5); DA/DB drive a pfet_01v8_lvt} -400 -204 0 0 0.22 0.22 {}
+T {limiter pair whose tail (about 1.2 uA) bounds I(O1P) - I(O1N) (DR-6); long pfet sources ahead of the demodulator add} -400 -192 0 0 0.22 0.22 {}
+T {the rest of cco1's DC bias, so every current into cco1 passes the demodulator (DR-11). No CMFB loop.} -400 -180 0 0 0.22 0.22 {}
+T {Noise: the O2 sinks run at a high overdrive (about 0.3 V, gm/Id about 6, from a local diode VBL), so their noise is} -400 -168 0 0 0.22 0.22 {}
+T {a fraction of the pair's; the limiter and the sources are divided by the preamp gain. Signs: VXP > VXN gives} -400 -156 0 0 0.22 0.22 {}
+T {I(O2P) > I(O2N) and I(O1P) > I(O1N) at CH = 0.} -400 -144 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT[45:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {tail: 24 pfet units, about 24 uA} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MA1 L=0.5 W=76 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail: 46 pfet units on VBP, about 46 uA (O1 tap about 12.5, O2 tap about 10 uA a side)} 50 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=MA1 L=0.5 W=140 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l5 sig_type=std_logic lab=Q2N}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=VXP}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=S}
-T {O2 tap, W=76 L=0.5: weak inversion for the highest gm per uA; bulk on source} 50 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MA2 L=0.5 W=76 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {O2 tap W=140 L=0.5: weak inversion; bulk on source} 50 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=MA2 L=0.5 W=140 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l9 sig_type=std_logic lab=Q2P}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=VXN}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=S}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MC1 L=0.5 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=MC1 L=1.0 W=800 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l13 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=VXP}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 sig_type=std_logic lab=S}
-T {O1 tap, W=20: same density as MA, so its current is W-ratioed} 50 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MC2 L=0.5 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {O1 tap W=800 L=1.0: longer than MA for a low gds at the preamp node} 50 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 640 0 0 {name=MC2 L=1.0 W=800 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l17 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=VXN}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l19 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 sig_type=std_logic lab=S}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MLA[8:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MLA[8:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l21 sig_type=std_logic lab=Q2N}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {O2 loads: 9 nfet units a side, slightly below the tap current, so O2 gets a small positive DC} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MLB[8:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {O2 sinks: 9 units W=1 L=12 on VBL (1 uA each, overdrive about 0.3 V: low gm, low noise); O2 keeps about 1.5 uA DC} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MLB[8:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l25 sig_type=std_logic lab=Q2P}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l26 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l26 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 160 0 0 {name=MBA[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 160 0 0 {name=MDA[2:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 130 0 0 {name=l29 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 240 160 0 0 {name=l30 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 240 160 0 0 {name=l30 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 280 190 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {bleed: 2 units take most of the O1 tap, so the diode runs at a fraction of a uA (low gm, voltage gain)} 310 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MBB[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {preamp load: 3 diode units and 2 cross-coupled units nfet_01v8_lvt W=1 L=4 a side; the DC level is a diode's (no difference of large currents), the differential conductance is (MDU - MXU) units' gm: gain about 10} 310 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 320 0 0 {name=MDB[2:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 290 0 0 {name=l33 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 240 320 0 0 {name=l34 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 240 320 0 0 {name=l34 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 280 350 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 320 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 480 0 0 {name=MD1 L=4 W=1.3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 480 0 0 {name=MXA[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 450 0 0 {name=l37 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 240 480 0 0 {name=l38 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 240 480 0 0 {name=l38 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} 280 510 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {diode W=1.3 L=4: sets the O1 gain} 310 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 640 0 0 {name=MD2 L=4 W=1.3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 640 0 0 {name=MXB[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 610 0 0 {name=l41 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 240 640 0 0 {name=l42 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 240 640 0 0 {name=l42 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 280 670 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 800 0 0 {name=MT1 L=3.3 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 770 0 0 {name=l45 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 240 800 0 0 {name=l46 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 280 830 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {O1 tail W=1 L=3.3: about 1.2 uA, the bound of I(O1P) - I(O1N)} 310 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 0 0 0 {name=MN1A L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 -30 0 0 {name=l49 sig_type=std_logic lab=Q1P}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MT1 L=4 W=2.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 830 0 0 {name=l45 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 240 800 0 0 {name=l46 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 280 770 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {limiter tail W=2.4 L=4 on VBP: about 1.2 uA, the bound of I(O1P) - I(O1N)} 310 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MN1A L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 30 0 0 {name=l49 sig_type=std_logic lab=Q1P}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l50 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} 540 30 0 0 {name=l51 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 540 0 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {O1 pair nfet_01v8_lvt W=4 L=1: weak inversion} 570 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 160 0 0 {name=MN1B L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 540 130 0 0 {name=l53 sig_type=std_logic lab=Q1N}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l51 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l52 sig_type=std_logic lab=T1}
+T {limiter pfet_01v8_lvt W=4 L=0.5: weak inversion; its noise is divided by the preamp gain} 570 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 160 0 0 {name=MN1B L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 540 190 0 0 {name=l53 sig_type=std_logic lab=Q1N}
 C {devices/lab_pin.sym} 500 160 0 0 {name=l54 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 540 190 0 0 {name=l55 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 540 160 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MP1A[4:0] L=8 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 130 0 0 {name=l55 sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 540 160 0 0 {name=l56 sig_type=std_logic lab=T1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MP1A[4:0] L=16 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 350 0 0 {name=l57 sig_type=std_logic lab=Q1P}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l58 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 320 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {cco1 bias: 5 pfet W=2 L=8 (about 0.5 uA each) a side; long: low gm, low noise} 570 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=MP1B[4:0] L=8 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {cco1 DC: 5 pfet W=2 L=16 a side with the limiter's half tail, about 1.8 uA; long: low gm} 570 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=MP1B[4:0] L=16 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l61 sig_type=std_logic lab=Q1N}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l62 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 520 640 0 0 {name=MSN1P1P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 610 0 0 {name=l65 sig_type=std_logic lab=Q1P}
-C {devices/lab_pin.sym} 500 640 0 0 {name=l66 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 540 670 0 0 {name=l67 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 540 640 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {demodulator gates nfet 1/0.15, pfet 2/0.15: uA currents, R_on of kohms is enough} 570 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=MSP1P1P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l69 sig_type=std_logic lab=Q1P}
-C {devices/lab_pin.sym} 500 800 0 0 {name=l70 sig_type=std_logic lab=CH}
-C {devices/lab_pin.sym} 540 770 0 0 {name=l71 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 540 800 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MSN1N1N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l73 sig_type=std_logic lab=Q1N}
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MBL[1:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 670 0 0 {name=l65 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l66 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 540 610 0 0 {name=l67 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 540 640 0 0 {name=l68 sig_type=std_logic lab=VDD}
+T {local bias: 2 uA from VBP into the VBL diode} 570 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MBLD[1:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 770 0 0 {name=l69 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 500 800 0 0 {name=l70 sig_type=std_logic lab=VBL}
+C {devices/lab_pin.sym} 540 830 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 800 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {VBL diode: 2 units W=1 L=12, so each sink unit takes 1 uA at the same overdrive} 570 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MSN1P1P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l73 sig_type=std_logic lab=Q1P}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l74 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l75 sig_type=std_logic lab=O1N}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l75 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 160 0 0 {name=MSP1N1N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 190 0 0 {name=l77 sig_type=std_logic lab=Q1N}
+T {demodulator gates nfet 1/0.15, pfet 2/0.15: uA currents, R_on of kohms is enough} 830 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 160 0 0 {name=MSP1P1P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 190 0 0 {name=l77 sig_type=std_logic lab=Q1P}
 C {devices/lab_pin.sym} 760 160 0 0 {name=l78 sig_type=std_logic lab=CH}
-C {devices/lab_pin.sym} 800 130 0 0 {name=l79 sig_type=std_logic lab=O1N}
+C {devices/lab_pin.sym} 800 130 0 0 {name=l79 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 800 160 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MSN1P1N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 290 0 0 {name=l81 sig_type=std_logic lab=Q1P}
-C {devices/lab_pin.sym} 760 320 0 0 {name=l82 sig_type=std_logic lab=CH}
+C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MSN1N1N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l81 sig_type=std_logic lab=Q1N}
+C {devices/lab_pin.sym} 760 320 0 0 {name=l82 sig_type=std_logic lab=CHB}
 C {devices/lab_pin.sym} 800 350 0 0 {name=l83 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=MSP1P1N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 510 0 0 {name=l85 sig_type=std_logic lab=Q1P}
-C {devices/lab_pin.sym} 760 480 0 0 {name=l86 sig_type=std_logic lab=CHB}
+C {sky130_fd_pr/pfet_01v8.sym} 780 480 0 0 {name=MSP1N1N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 510 0 0 {name=l85 sig_type=std_logic lab=Q1N}
+C {devices/lab_pin.sym} 760 480 0 0 {name=l86 sig_type=std_logic lab=CH}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l87 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 640 0 0 {name=MSN1N1P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 610 0 0 {name=l89 sig_type=std_logic lab=Q1N}
+C {sky130_fd_pr/nfet_01v8.sym} 780 640 0 0 {name=MSN1P1N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 610 0 0 {name=l89 sig_type=std_logic lab=Q1P}
 C {devices/lab_pin.sym} 760 640 0 0 {name=l90 sig_type=std_logic lab=CH}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l91 sig_type=std_logic lab=O1P}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l91 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 800 640 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MSP1N1P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l93 sig_type=std_logic lab=Q1N}
+C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MSP1P1N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l93 sig_type=std_logic lab=Q1P}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l94 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l95 sig_type=std_logic lab=O1P}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l95 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 800 800 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MGN1 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 -30 0 0 {name=l97 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l98 sig_type=std_logic lab=GUARD}
-C {devices/lab_pin.sym} 1060 30 0 0 {name=l99 sig_type=std_logic lab=O1N}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MSN1N1P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l97 sig_type=std_logic lab=Q1N}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l98 sig_type=std_logic lab=CH}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l99 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {guard: shorts OxP to OxN while GUARD = 1} 1090 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MGP1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 190 0 0 {name=l101 sig_type=std_logic lab=O1P}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l102 sig_type=std_logic lab=GUARDB}
-C {devices/lab_pin.sym} 1060 130 0 0 {name=l103 sig_type=std_logic lab=O1N}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MSP1N1P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l101 sig_type=std_logic lab=Q1N}
+C {devices/lab_pin.sym} 1020 160 0 0 {name=l102 sig_type=std_logic lab=CHB}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l103 sig_type=std_logic lab=O1P}
 C {devices/lab_pin.sym} 1060 160 0 0 {name=l104 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=MSN2P2P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 290 0 0 {name=l105 sig_type=std_logic lab=Q2P}
-C {devices/lab_pin.sym} 1020 320 0 0 {name=l106 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 1060 350 0 0 {name=l107 sig_type=std_logic lab=O2P}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 320 0 0 {name=MGN1 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 290 0 0 {name=l105 sig_type=std_logic lab=O1P}
+C {devices/lab_pin.sym} 1020 320 0 0 {name=l106 sig_type=std_logic lab=GUARD}
+C {devices/lab_pin.sym} 1060 350 0 0 {name=l107 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 1060 320 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MSP2P2P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 510 0 0 {name=l109 sig_type=std_logic lab=Q2P}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l110 sig_type=std_logic lab=CH}
-C {devices/lab_pin.sym} 1060 450 0 0 {name=l111 sig_type=std_logic lab=O2P}
+T {guard: shorts OxP to OxN while GUARD = 1} 1090 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 480 0 0 {name=MGP1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 510 0 0 {name=l109 sig_type=std_logic lab=O1P}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l110 sig_type=std_logic lab=GUARDB}
+C {devices/lab_pin.sym} 1060 450 0 0 {name=l111 sig_type=std_logic lab=O1N}
 C {devices/lab_pin.sym} 1060 480 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MSN2N2N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 610 0 0 {name=l113 sig_type=std_logic lab=Q2N}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 640 0 0 {name=MSN2P2P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 610 0 0 {name=l113 sig_type=std_logic lab=Q2P}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l114 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 1060 670 0 0 {name=l115 sig_type=std_logic lab=O2N}
+C {devices/lab_pin.sym} 1060 670 0 0 {name=l115 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 1060 640 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MSP2N2N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1060 830 0 0 {name=l117 sig_type=std_logic lab=Q2N}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 800 0 0 {name=MSP2P2P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 830 0 0 {name=l117 sig_type=std_logic lab=Q2P}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l118 sig_type=std_logic lab=CH}
-C {devices/lab_pin.sym} 1060 770 0 0 {name=l119 sig_type=std_logic lab=O2N}
+C {devices/lab_pin.sym} 1060 770 0 0 {name=l119 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MSN2P2N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l121 sig_type=std_logic lab=Q2P}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l122 sig_type=std_logic lab=CH}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MSN2N2N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l121 sig_type=std_logic lab=Q2N}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l122 sig_type=std_logic lab=CHB}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l123 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 160 0 0 {name=MSP2P2N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 190 0 0 {name=l125 sig_type=std_logic lab=Q2P}
-C {devices/lab_pin.sym} 1280 160 0 0 {name=l126 sig_type=std_logic lab=CHB}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 160 0 0 {name=MSP2N2N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 190 0 0 {name=l125 sig_type=std_logic lab=Q2N}
+C {devices/lab_pin.sym} 1280 160 0 0 {name=l126 sig_type=std_logic lab=CH}
 C {devices/lab_pin.sym} 1320 130 0 0 {name=l127 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 1320 160 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 320 0 0 {name=MSN2N2P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 290 0 0 {name=l129 sig_type=std_logic lab=Q2N}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 320 0 0 {name=MSN2P2N L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 290 0 0 {name=l129 sig_type=std_logic lab=Q2P}
 C {devices/lab_pin.sym} 1280 320 0 0 {name=l130 sig_type=std_logic lab=CH}
-C {devices/lab_pin.sym} 1320 350 0 0 {name=l131 sig_type=std_logic lab=O2P}
+C {devices/lab_pin.sym} 1320 350 0 0 {name=l131 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 1320 320 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=MSP2N2P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 510 0 0 {name=l133 sig_type=std_logic lab=Q2N}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 480 0 0 {name=MSP2P2N L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 510 0 0 {name=l133 sig_type=std_logic lab=Q2P}
 C {devices/lab_pin.sym} 1280 480 0 0 {name=l134 sig_type=std_logic lab=CHB}
-C {devices/lab_pin.sym} 1320 450 0 0 {name=l135 sig_type=std_logic lab=O2P}
+C {devices/lab_pin.sym} 1320 450 0 0 {name=l135 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 1320 480 0 0 {name=l136 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MGN2 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 610 0 0 {name=l137 sig_type=std_logic lab=O2P}
-C {devices/lab_pin.sym} 1280 640 0 0 {name=l138 sig_type=std_logic lab=GUARD}
-C {devices/lab_pin.sym} 1320 670 0 0 {name=l139 sig_type=std_logic lab=O2N}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 640 0 0 {name=MSN2N2P L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 610 0 0 {name=l137 sig_type=std_logic lab=Q2N}
+C {devices/lab_pin.sym} 1280 640 0 0 {name=l138 sig_type=std_logic lab=CH}
+C {devices/lab_pin.sym} 1320 670 0 0 {name=l139 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 1320 640 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MGP2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 830 0 0 {name=l141 sig_type=std_logic lab=O2P}
-C {devices/lab_pin.sym} 1280 800 0 0 {name=l142 sig_type=std_logic lab=GUARDB}
-C {devices/lab_pin.sym} 1320 770 0 0 {name=l143 sig_type=std_logic lab=O2N}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MSP2N2P L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 830 0 0 {name=l141 sig_type=std_logic lab=Q2N}
+C {devices/lab_pin.sym} 1280 800 0 0 {name=l142 sig_type=std_logic lab=CHB}
+C {devices/lab_pin.sym} 1320 770 0 0 {name=l143 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l144 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MGN2 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 -30 0 0 {name=l145 sig_type=std_logic lab=O2P}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l146 sig_type=std_logic lab=GUARD}
+C {devices/lab_pin.sym} 1580 30 0 0 {name=l147 sig_type=std_logic lab=O2N}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 160 0 0 {name=MGP2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 190 0 0 {name=l149 sig_type=std_logic lab=O2P}
+C {devices/lab_pin.sym} 1540 160 0 0 {name=l150 sig_type=std_logic lab=GUARDB}
+C {devices/lab_pin.sym} 1580 130 0 0 {name=l151 sig_type=std_logic lab=O2N}
+C {devices/lab_pin.sym} 1580 160 0 0 {name=l152 sig_type=std_logic lab=VDD}

@@ -43,3 +43,30 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - Cause: the kit's resistor body is a behavioural element that ngspice's .noise leaves silent.
 - Fix: the noise bench adds 4kT/R_b as a stated estimate (a plain resistor whose conductance a
   noiseless controlled source cancels).
+
+## Bench measures against a deck parameter (oscillator benches, tt)
+- Seen: every measure of the first cco bench failed.
+- Cause: a `.control` block does not see `.param vdd`.
+- Fix: the deck measures v(vdd) into a vector and takes its thresholds from that.
+
+## Bracketed net names in ngspice's front end (oscillator and whole-circuit benches)
+- Seen: `wrdata` and `.save` refuse or misread v(xc1.tA[0]) and v(dout[6]) ("bad v() syntax",
+  "vector not available"): ngspice reads the brackets as a vector index.
+- Fix: the top level names its nets without brackets (TA0 .. TA14, DOUT6 .. DOUT0); the freq
+  post takes f1 from the PD0 line.
+
+## A restorer that loads its ring (cco2, schematic, tt)
+- Seen: a weak restorer of L = 4 on each tap dropped f2 from about 10 to under 5 MHz.
+- Cause: the restorer's gate was a large share of the stage's load.
+- Fix: restorer L = 2, and the frequency set by the ring inverters' L.
+
+## Taps bunched in pairs (cco2 and cco1, schematic, tt)
+- Seen: with only the pull-down starved, rising edges were fast and the taps bunched in pairs:
+  uneven code steps in cco2 and uneven PWM steps from cco1.
+- Cause: one starved edge per stage.
+- Fix: both edges starved (a pfet starving device mirrored from the same current). Cost about
+  8 uA and raised the ring-to-ring mismatch sigma from 0.74 to 0.88% (30 samples, cco bench).
+
+## f2 near 3/5 of the clock (freq bench, tt)
+- Seen: the first sizing put f2 at 9.75 MHz, 1.6% from 3/5·f_CLK and 2.5% from 5·f_CH (DR-4).
+- Fix: f2 retuned to 9.0 MHz at the operating point (freq bench: 5.86% from the nearest ratio).

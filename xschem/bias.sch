@@ -13,7 +13,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
 T {Units: nfet W=1 L=4 on VBN sinks 1 uA; pfet W=2 L=4 on VBP from VDD sources 1 uA (tt, saturation).} -400 -230 0 0 0.25 0.25 {}
 T {Every mirror is built of these units (narrow-width effects make W=1 and W=2 devices non-scalable), so ratios are counts.} -400 -215 0 0 0.25 0.25 {}
-T {Budget: 5 uA reference + 2 (VBP) + 2 (VBN) + 4 (VCMX) = 13 uA of 15.} -400 -60 0 0 0.25 0.25 {}
+T {Current: 17.6 uA from VDD plus the 5 uA reference (bias alone, tt), over the plan's 15 uA: the VBP and VBN diodes run at 10 and 4 uA so that the bias starts within about 1 us.} -400 -60 0 0 0.25 0.25 {}
 T {VCMX = VY - Vsg(pfet_01v8_lvt): it follows the gm pair's Vth, so the pair's source stays about 0.35 V above the nfet-diode} -400 -45 0 0 0.25 0.25 {}
 T {levels of its drains at every corner (a fixed VCMX left the pair in triode at ff, 125 C, where the lvt Vth falls to about 0.15 V).} -400 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0[4:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -22,30 +22,30 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {reference diode: 5 units sink the bench's 5 uA (1 uA each)} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN1[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN1[9:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {2 units: 2 uA into the VBP diode} 50 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MP2[1:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {10 units: 10 uA into the VBP diode. VBP carries about 150 pfet unit gates (about 10 pF): 10 uA slews it to its level in about 1 us after power-up (2 uA took over 3 us)} 50 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MP2[9:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l9 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {VBP diode: 2 pfet units at 2 uA, so one unit gives 1 uA} 50 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP3[1:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {VBP diode: 10 pfet units at 10 uA, so one unit gives 1 uA} 50 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MP3[3:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l13 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {2 uA into the VBN diode} 50 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN4[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 units: 4 uA into the VBN diode (faster start-up of VBN)} 50 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=MN4[3:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {VBN diode: 2 nfet units at 2 uA, so one unit sinks 1 uA; isolated from the bench's source} 50 620 0 0 0.2 0.2 {}
+T {VBN diode: 4 nfet units at 4 uA, so one unit sinks 1 uA; isolated from the bench's source} 50 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP5[3:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l21 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VBP}

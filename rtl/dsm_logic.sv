@@ -36,20 +36,24 @@ module dsm_logic (
   (* keep *) sky130_fd_sc_hd__dfrbp_2 u_rst (.CLK(CLK), .D(RST_N), .RESET_B(RST_N),
                                              .Q(rstq), .Q_N(RST));
   assign RSTB = rstq;
-  // about 45 reset pins: one buffer keeps the release edge under 0.3 ns
+  // about 45 reset pins: one buffer keeps the release edge under 0.3 ns.  (The net is rstb and
+  // the port RSTB: SPICE does not tell them apart, so the netlister renames the net.)
   (* keep *) sky130_fd_sc_hd__buf_4 u_rstbuf (.A(rstq), .X(rstb));
 
   // ---------------------------------------------------------------- clocks and window
-  // The window opens when clkn falls (CLK rising) and closes when clkd rises: about 2 ns at tt
-  // (1.5 to 3 ns at the corners) of three dlygate4sd3 (about 0.56 ns each at tt) and one
-  // dlygate4sd1 (0.22 ns).  clk_s0, after two cells (about 1.1 ns), gives the sampling edge.
-  logic clkn, clk1, clk_s0, clk3, clkd, clk_s0n, sclk;
+  // The window opens when clkn falls (CLK rising) and closes when clkd rises: about 2.1 ns at tt
+  // (1.5 to 3 ns at the corners) through five dlygate4sd3 and one dlygate4sd1 (about 0.39 and
+  // 0.2 ns each on transistors at tt).  clk_s0, after two dlygate4sd3 and the dlygate4sd1
+  // (about 1 ns), gives the sampling edge through the or2 below (about 1.2 ns).
+  logic clkn, clk1, clk2, clk_s0, clk3, clk4, clk5, clkd, clk_s0n, sclk;
   (* keep *) sky130_fd_sc_hd__inv_2         u_clkn (.A(CLK),    .Y(clkn));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly1 (.A(CLK),    .X(clk1));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly2 (.A(clk1),   .X(clk_s0));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly3 (.A(clk_s0), .X(clk3));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd1_1 u_dly4 (.A(clk3),   .X(clkd));
-  // Sampling clock: low from the rising CLK edge until clk_s0 rises (about 1.2 ns), so the
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly2 (.A(clk1),   .X(clk2));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd1_1 u_dly3 (.A(clk2),   .X(clk_s0));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly4 (.A(clk_s0), .X(clk3));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly5 (.A(clk3),   .X(clk4));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly6 (.A(clk4),   .X(clkd));
+  // Sampling clock: low from the rising CLK edge until clk_s0 rises (about 1.2 ns with the or2), so the
   // sampling flops' master latches follow the ring-rate Φ lines only during that interval.
   (* keep *) sky130_fd_sc_hd__or2_4 u_sclk (.A(clkn), .B(clk_s0), .X(sclk));
   (* keep *) sky130_fd_sc_hd__inv_1 u_s0n  (.A(clk_s0), .Y(clk_s0n));

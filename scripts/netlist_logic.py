@@ -86,7 +86,9 @@ def convert(netlist, kit):
             raise NetlistError(f"ports {names[bit]} and {node} are the same net")
         names[bit] = node
 
-    used = set(names.values())
+    # SPICE node names are not case-sensitive: RSTB (a port) and rstb (a net of the RTL) would be
+    # one node.  Names are kept unique without regard to case.
+    used = {n.lower() for n in names.values()}
     for nname, info in sorted(mod["netnames"].items(),
                               key=lambda kv: (kv[1].get("hide_name", 0), len(kv[0]))):
         if info.get("hide_name", 0):
@@ -97,16 +99,20 @@ def convert(netlist, kit):
                 continue
             base = clean(nname)
             node = base if len(bits) == 1 else f"{base}[{i}]"
-            if node in used or node.upper() in ("VDD", "VSS", "0"):
+            if node.lower() in used or node.upper() in ("VDD", "VSS", "0"):
                 node = f"{node}_n{bit}"
             names[bit] = node
-            used.add(node)
+            used.add(node.lower())
 
     def node_of(bit):
         if isinstance(bit, str):
             raise NetlistError(f"constant {bit!r} on a cell pin: tie cells expected")
         if bit not in names:
-            names[bit] = f"n{bit}"
+            node = f"n{bit}"
+            while node.lower() in used:
+                node += "_"
+            names[bit] = node
+            used.add(node.lower())
         return names[bit]
 
     lines, count, transistors = [], {}, 0

@@ -76,3 +76,19 @@ def test_garbled_input_fails(tmp_path):
     assert netlist_logic.main(["x", str(bad), str(kit), str(tmp_path / "o.sp")]) == 1
     assert netlist_logic.main(["x", str(bad), str(tmp_path / "nokit.spice"),
                                str(tmp_path / "o.sp")]) == 1
+
+
+def test_net_names_differ_from_ports_without_regard_to_case():
+    """An RTL net rstb beside the port RSTB must not become the same SPICE node."""
+    net = small_netlist()
+    mod = net["modules"]["dsm_logic"]
+    rstb_port = mod["ports"]["RSTB"]["bits"][0]
+    mod["cells"]["$buf"] = {"type": "sky130_fd_sc_hd__inv_1",
+                            "port_directions": {"A": "input", "Y": "output"},
+                            "connections": {"A": [rstb_port], "Y": [9999]}}
+    mod["netnames"]["rstb"] = {"hide_name": 0, "bits": [9999]}
+    text, _, _, _ = netlist_logic.convert(net, KIT)
+    line = [l for l in text.splitlines() if l.startswith("xs_") and " RSTB " in l + " "
+            and l.split()[1] == "RSTB"][0]
+    out = line.split()[6]
+    assert out.lower() != "rstb" and out.startswith("rstb")

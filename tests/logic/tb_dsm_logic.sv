@@ -9,7 +9,7 @@
 // stop while RST is high and restart when it falls, as cco2 does.
 //
 // Delays: kit functional models (gates without delay, flops 0.3 ns clock-to-Q) and the
-// behavioural delay cells of delay_cells.v (window 1.9 ns, sampling edge 1.12 ns after CLK).
+// behavioural delay cells of delay_cells.v (window 2.15 ns, sampling edge 0.98 ns after CLK).
 //
 // Checks (design review DR-7 to DR-10):
 //  - reset: no output X or Z in reset and at every clock after it; RST released on the first
@@ -252,9 +252,9 @@ module tb_dsm_logic;
   end
 
   // No count change inside the window (0.35 ns after the edge: an event that began before
-  // the window ends there, with the flops' 0.3 ns; the window closes at 1.9 ns).
+  // the window ends there, with the flops' 0.3 ns; the window closes at 2.15 ns).
   always @(dut.g) if (checking && RST === 1'b0) begin
-    if ($realtime - t_clk_rise > 0.35 && $realtime - t_clk_rise < 1.85)
+    if ($realtime - t_clk_rise > 0.35 && $realtime - t_clk_rise < 2.1)
       err($sformatf("count changed %0.2f ns after the rising CLK edge", $realtime - t_clk_rise));
   end
 

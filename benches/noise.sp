@@ -30,7 +30,8 @@ Vg guard 0 0
 Vgb guardb 0 {vdd}
 Vrst rst 0 0
 
-Xci inp inn ch chb ap an vdd 0 chop_in
+Vrstb rstb 0 {vdd}
+Xci inp inn ch chb rst rstb ap an vdd 0 chop_in
 
 * DAC at mid-scale (code 64 with CH = 0: line 17 high on the p side), drivers on VREF through 10 ohm / 10 nF
 Vref vrefs 0 {vref}

@@ -1,13 +1,13 @@
 * Ramp bench body (run by scripts/ramp_bench.py after the corner's header, the cells, the top and
 * benches/fixture.spice):
 * reset, 32 clocks at -90% FS after its release, then -90% to +90% FS in 128 clocks, then 6 clocks
-* held. Sample n is taken at rising CLK edge tclk0 + (8 + n)·tper; reset is released at sample 0.
+* held. Sample n is taken at rising CLK edge tclk0 + (16 + n)·tper (1 us of reset, for the bias to settle); reset is released at sample 0.
 .param tsup = 50n
 .param tclk0 = 20n
-.param trst = {tclk0 + 7.75*tper}
-.param t32 = {tclk0 + 40*tper}
-.param t160 = {tclk0 + 168*tper}
-.param tstop = {tclk0 + 174*tper}
+.param trst = {tclk0 + 15.75*tper}
+.param t32 = {tclk0 + 48*tper}
+.param t160 = {tclk0 + 176*tper}
+.param tstop = {tclk0 + 182*tper}
 .param vcm = 0.9
 .param vfs = 0.6364
 .param rsrc = 1k

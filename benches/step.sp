@@ -1,13 +1,13 @@
 * thinring_dsm step bench: supply ramp, reset, 32 clocks at zero input, then 0 to +90% FS
-* Sample n is taken at rising CLK edge tclk0 + (8 + n)·tper; reset is released at sample 0 and the
+* Sample n is taken at rising CLK edge tclk0 + (16 + n)·tper (1 us of reset, for the bias to settle); reset is released at sample 0 and the
 * input steps at sample 32. scripts/step_post.py reads step.txt and prints the figures.
 .include spice/thinring_dsm.spice
 .include benches/fixture.spice
 .param tsup = 200n
 .param tclk0 = 20n
-.param trst = {tclk0 + 7.75*tper}
-.param tstep = {tclk0 + 40*tper}
-.param tstop = {tclk0 + 67*tper}
+.param trst = {tclk0 + 15.75*tper}
+.param tstep = {tclk0 + 48*tper}
+.param tstop = {tclk0 + 75*tper}
 .param vcm = 0.9
 .param vfs = 0.6364
 * Input: zero, then +90% FS with a 1 ns edge at sample 32's clock edge, through 1 kOhm per side.

@@ -17,8 +17,8 @@
 * Bias: reference diode and mirrors (VBN, VBP), summing-node level VCMX.
 xbias IBIAS VBN VBP VCMX VDD VSS bias
 
-* Input chopper: CH = 0 straight, CH = 1 crossed (f_CH = f_CLK/8).
-xchop INP INN CH CHB AP AN VDD VSS chop_in
+* Input chopper: CH = 0 straight, CH = 1 crossed (f_CH = f_CLK/8); RST shorts AP to AN.
+xchop INP INN CH CHB RST RSTB AP AN VDD VSS chop_in
 
 * Capacitive summing network: 240 input units and 127 DAC units per side, R_b to VCMX.
 xcnet AP AN BP17 BP16 BP15 BP14 BP13 BP12 BP11 BP10 BP9 BP8 BP7 BP6 BP5

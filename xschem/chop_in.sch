@@ -4,11 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {chop_in: input chopper, 4 transmission gates. CH = 0: AP = INP, AN = INN; CH = 1: AP = INN, AN = INP} -400 -260 0 0 0.5 0.5 {}
+T {chop_in: input chopper, 4 transmission gates. CH = 0: AP = INP, AN = INN; CH = 1: AP = INN, AN = INP; RST = 1: AP = AN} -400 -260 0 0 0.5 0.5 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 -180 0 0 {name=p2 lab=INN}
 C {devices/ipin.sym} -400 -160 0 0 {name=p3 lab=CH}
 C {devices/ipin.sym} -400 -140 0 0 {name=p4 lab=CHB}
+C {devices/ipin.sym} -400 -300 0 0 {name=p9 lab=RST}
+C {devices/ipin.sym} -400 -280 0 0 {name=p10 lab=RSTB}
 C {devices/opin.sym} -400 -120 0 0 {name=p5 lab=AP}
 C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=AN}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=VDD}
@@ -56,3 +58,16 @@ C {devices/lab_pin.sym} 800 190 0 0 {name=l29 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 760 160 0 0 {name=l30 sig_type=std_logic lab=CHB}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l31 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 800 160 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNR L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MPR L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 -30 0 0 {name=l33 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l34 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 1060 30 0 0 {name=l35 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 1060 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {Reset short: AP = AN while RST = 1, so the summing nodes are parked (cnet) with zero differential input} 1090 -20 0 0 0.2 0.2 {}
+T {against the DAC's mid-scale reset code; a release with a large input stored that error as an offset on VX} 1090 -5 0 0 0.2 0.2 {}
+T {that only R_b*C_tot (about 23 us) removes. Small (W=1, W=3): on only in reset; its charge splits evenly to AP and AN.} 1090 10 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1060 190 0 0 {name=l37 sig_type=std_logic lab=AN}
+C {devices/lab_pin.sym} 1020 160 0 0 {name=l38 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 1060 130 0 0 {name=l39 sig_type=std_logic lab=AP}
+C {devices/lab_pin.sym} 1060 160 0 0 {name=l40 sig_type=std_logic lab=VDD}

@@ -50,7 +50,7 @@ DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
 | cell | ports | notes |
 |---|---|---|
 | bias | IBIAS VBN VBP VCMX VDD VSS | IBIAS: diode that sinks the bench's 5 uA. Unit sink: nfet_01v8 W=1 L=4, gate on VBN, 1 uA. Unit source: pfet_01v8 W=2 L=4, gate on VBP, source on VDD, 1 uA. VCMX about 0.5 V, stiff enough for the cnet resistors' microamps. |
-| chop_in | INP INN CH CHB AP AN VDD VSS | 4 transmission gates, R_on ≤ 500 Ω over 0.45 to 1.35 V |
+| chop_in | INP INN CH CHB RST RSTB AP AN VDD VSS | 4 transmission gates, R_on ≤ 500 Ω over 0.45 to 1.35 V; RST shorts AP to AN |
 | cnet | AP AN BP[17:0] BN[17:0] VCMX RST VXP VXN VSS | per side 240 C_in units on AP/AN, 15+16+32+64 DAC units; every unit its own cap_mim_m3_1 instance (about 20 fF); R_b of res_xhigh_po to VCMX; RST parks VX at VCMX |
 | dacdrv | DP[17:0] DN[17:0] BP[17:0] BN[17:0] VREF VDD VSS | one inverter on VREF per line and side (n-well on VREF), sized per load |
 | gm | VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD VSS | PMOS pair(s), NMOS current-source loads ahead of the demodulator; demodulator swaps with CH, GUARD shorts O1P/O1N and O2P/O2N |
@@ -60,7 +60,11 @@ DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
 | dsm_logic | TA[14:0] TB[14:0] CLK RST_N DP[17:0] DN[17:0] CH CHB GUARD GUARDB RST RSTB DOUT[6:0] VDD VSS | SystemVerilog (rtl/), mapped by Yosys to sky130_fd_sc_hd, written as SPICE by make |
 
 RST is high while RST_N is low and falls on the first rising CLK edge after RST_N rises (DR-7);
-GUARD is also high during reset.
+GUARD is also high during reset. In reset chop_in shorts AP to AN and cnet parks VX at VCMX, so
+the charge left on the summing nodes at release is that of zero input against the DAC's
+mid-scale reset code. (A release with the input at -90% FS and VX parked against the real input
+left that 0.9 FS of error on VX as a differential offset of about 0.36 V, which only R_b·C_tot,
+about 23 us, removes; chopped, it saturated gm every half chop period.)
 
 ## Loop (tt)
 

@@ -70,3 +70,37 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 ## f2 near 3/5 of the clock (freq bench, tt)
 - Seen: the first sizing put f2 at 9.75 MHz, 1.6% from 3/5·f_CLK and 2.5% from 5·f_CH (DR-4).
 - Fix: f2 retuned to 9.0 MHz at the operating point (freq bench: 5.86% from the nearest ratio).
+
+## Window too short on transistors (logic, logic_gate bench, tt)
+- Seen: three slow delay cells and a short one gave a 1.36 ns window at tt and 1.08 ns at ff.
+- Cause: the kit's Liberty delays for the delay cells are about 40% above what their
+  transistors do in ngspice here.
+- Fix: five slow cells and a short one: 2.06 ns at tt (logic_gate bench, signoff sim), 1.67 ns
+  at ff (hand run); the Icarus delay models use the delays measured on transistors.
+
+## Reset never released in the whole circuit (logic netlist, whole-circuit run, tt)
+- Seen: GUARD stuck high, the rings stopped, DOUT stuck at 64, 278 to 320 uA from VDD.
+- Cause: the RTL net rstb and the port RSTB became one SPICE node (SPICE ignores case), so the
+  reset buffer drove its own input and held the reset.
+- Fix: the netlister keeps node names unique regardless of case, with a test.
+
+## Event gate folded by synthesis (logic)
+- Seen: Yosys folded the request XORs and the event gate into a two-level form that could
+  glitch the counter's clock.
+- Fix: the request XORs and the event gate are kit cells instantiated in the RTL.
+
+## Bias start-up slower than the reset (whole-circuit run, tt)
+- Seen: VBP took over 3 us to settle after power-up with 2 uA in its diode; VCMX followed it.
+- Cause: about 150 pfet unit gates (about 10 pF) on VBP, slewed by 2 uA.
+- Fix: the VBP and VBN diodes at 10 and 4 uA (VBP settles in about 0.8 us, VCMX in about
+  1.2 us); the whole-circuit benches hold reset for 1 us.
+
+## Summing nodes parked against the real input (whole-circuit run, tt)
+- Seen: after a release with the input at -90% FS, VXP - VXN sat about 0.28 V apart on
+  average, gm saturated every half chop period and the code wandered to the rails.
+- Cause: parking VX at VCMX during reset while the input was at -90% FS and the DAC at its
+  mid-scale reset code stored that 0.9 FS of error on the summing nodes; once the loop
+  balanced, it stayed as a differential offset that only R_b·C_tot (about 23 us) removes, and
+  the demodulator turned it into a full-scale square wave at f_CH.
+- Fix: chop_in shorts AP to AN while RST is high, so the stored charge is that of zero input
+  against the mid-scale code; the input then enters as an ordinary step after release.

@@ -1,13 +1,13 @@
 * Ramp bench body (run by scripts/ramp_bench.py after the corner's header, the cells, the top and
 * benches/fixture.spice):
 * reset, 32 clocks at -90% FS after its release, then -90% to +90% FS in 128 clocks, then 6 clocks
-* held. Sample n is taken at rising CLK edge tclk0 + (16 + n)·tper (1 us of reset, for the bias to settle); reset is released at sample 0.
+* held. Sample n is taken at rising CLK edge tclk0 + (32 + n)·tper (2 us of reset: the bias and the parked summing nodes settle); reset is released at sample 0.
 .param tsup = 50n
 .param tclk0 = 20n
-.param trst = {tclk0 + 15.75*tper}
-.param t32 = {tclk0 + 48*tper}
-.param t160 = {tclk0 + 176*tper}
-.param tstop = {tclk0 + 182*tper}
+.param trst = {tclk0 + 31.75*tper}
+.param t32 = {tclk0 + 64*tper}
+.param t160 = {tclk0 + 192*tper}
+.param tstop = {tclk0 + 198*tper}
 .param vcm = 0.9
 .param vfs = 0.6364
 .param rsrc = 1k
@@ -16,7 +16,10 @@ Vinp inp_src 0 PWL(0 {vcm-0.45*vfs} {t32} {vcm-0.45*vfs} {t160} {vcm+0.45*vfs})
 Vinn inn_src 0 PWL(0 {vcm+0.45*vfs} {t32} {vcm+0.45*vfs} {t160} {vcm-0.45*vfs})
 Rinp inp_src INP {rsrc}
 Rinn inn_src INN {rsrc}
-.option bypass=1 klu
+* Simulator settings: bypass and KLU for speed; reltol 3e-3, trtol 10 and chgtol 1e-13 cut the time
+* steps by about half against the defaults (timing probe at tt); charge on the summing nodes is
+* conserved by the integration whatever the step, and the loop corrects the rings' phase errors.
+.option bypass=1 klu reltol=3e-3 trtol=10 chgtol=1e-13
 .save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
 .tran 0.5n {tstop} 0 1n
 .control

@@ -17,7 +17,7 @@ import dsm_measure as m
 
 T = 62.5e-9
 TCLK0 = 20e-9
-RELEASE_EDGE = 16
+RELEASE_EDGE = 32
 STEP_AT = 32
 VFS = 0.6364
 SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "pd0"]

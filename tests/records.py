@@ -4,7 +4,7 @@ import numpy as np
 
 T = 62.5e-9
 TCLK0 = 20e-9
-RELEASE_EDGE = 16
+RELEASE_EDGE = 32
 
 
 def write_record(path, codes, vdd=1.8, dt=0.5e-9):

@@ -13,7 +13,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
 T {Units: nfet W=1 L=4 on VBN sinks 1 uA; pfet W=2 L=4 on VBP from VDD sources 1 uA (tt, saturation).} -400 -230 0 0 0.25 0.25 {}
 T {Every mirror is built of these units (narrow-width effects make W=1 and W=2 devices non-scalable), so ratios are counts.} -400 -215 0 0 0.25 0.25 {}
-T {Current: 17.6 uA from VDD plus the 5 uA reference (bias alone, tt), over the plan's 15 uA: the VBP and VBN diodes run at 10 and 4 uA so that the bias starts within about 1 us.} -400 -60 0 0 0.25 0.25 {}
+T {Current: about 26 uA from VDD plus the 5 uA reference (bias alone, tt), over the plan's 15 uA: the VBP and VBN diodes run at 10 and 4 uA and the VY branch at 12 uA so that the bias and the parked summing nodes settle within about 1.5 us of power-up.} -400 -60 0 0 0.25 0.25 {}
 T {VCMX = VY - Vsg(pfet_01v8_lvt): it follows the gm pair's Vth, so the pair's source stays about 0.35 V above the nfet-diode} -400 -45 0 0 0.25 0.25 {}
 T {levels of its drains at every corner (a fixed VCMX left the pair in triode at ff, 125 C, where the lvt Vth falls to about 0.15 V).} -400 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0[4:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -46,30 +46,30 @@ C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {VBN diode: 4 nfet units at 4 uA, so one unit sinks 1 uA; isolated from the bench's source} 50 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP5[3:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MP5[11:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l21 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {4 uA into VY} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MNY[1:0] L=16 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {12 uA into VY: VY feeds MF, which charges the summing network (about 17 pF through the reset switches) to VCMX during reset} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MNY[5:0] L=16 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l25 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l26 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {VY diode: 2 nfet W=1 L=16 at about 1 uA each, overdrive about 0.35 V: VY about 0.9 V, an nfet-diode level plus a margin} 310 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 160 0 0 {name=MF L=0.5 W=29 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {VY diode: 6 nfet W=1 L=16 at about 1 uA each, overdrive about 0.35 V: VY about 0.9 V, an nfet-diode level plus a margin} 310 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 160 0 0 {name=MF L=0.5 W=87 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 190 0 0 {name=l29 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 240 160 0 0 {name=l30 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 280 130 0 0 {name=l31 sig_type=std_logic lab=VY}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l32 sig_type=std_logic lab=VY}
-T {pfet_01v8_lvt W=29 L=0.5 diode at 2 uA: the gm pair's current density and L, so the pair's source sits at VY (a replica); VCMX about 0.5 V at tt} 310 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MN6[1:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pfet_01v8_lvt W=87 L=0.5 diode at 6 uA: the gm pair's current density and L, so the pair's source sits at VY (a replica); VCMX about 0.5 V at tt} 310 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MN6[5:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 290 0 0 {name=l33 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 240 320 0 0 {name=l34 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 280 350 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 320 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {2 uA out of VCMX through MF} 310 300 0 0 0.2 0.2 {}
+T {6 uA out of VCMX through MF} 310 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 480 0 0 {name=C_CM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 450 0 0 {name=l37 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 260 510 0 0 {name=l38 sig_type=std_logic lab=VSS}

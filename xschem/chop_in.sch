@@ -58,15 +58,15 @@ C {devices/lab_pin.sym} 800 190 0 0 {name=l29 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 760 160 0 0 {name=l30 sig_type=std_logic lab=CHB}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l31 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 800 160 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNR L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MPR L=0.15 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNR L=0.15 W=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MPR L=0.15 W=60 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1060 -30 0 0 {name=l33 sig_type=std_logic lab=AP}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l34 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1060 30 0 0 {name=l35 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {Reset short: AP = AN while RST = 1, so the summing nodes are parked (cnet) with zero differential input} 1090 -20 0 0 0.2 0.2 {}
 T {against the DAC's mid-scale reset code; a release with a large input stored that error as an offset on VX} 1090 -5 0 0 0.2 0.2 {}
-T {that only R_b*C_tot (about 23 us) removes. Small (W=1, W=3): on only in reset; its charge splits evenly to AP and AN.} 1090 10 0 0 0.2 0.2 {}
+T {that only R_b*C_tot (about 23 us) removes. W=20 and W=60 (about 60 ohm) against the 1 kohm sources and the chopper gates, which stay on in reset: AP - AN is left at about 3% of the input; its charge splits evenly to AP and AN.} 1090 10 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1060 190 0 0 {name=l37 sig_type=std_logic lab=AN}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l38 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 1060 130 0 0 {name=l39 sig_type=std_logic lab=AP}

@@ -104,3 +104,19 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   the demodulator turned it into a full-scale square wave at f_CH.
 - Fix: chop_in shorts AP to AN while RST is high, so the stored charge is that of zero input
   against the mid-scale code; the input then enters as an ordinary step after release.
+
+## Reset short too weak against the sources (chop_in, whole-circuit run, tt)
+- Seen: in reset AP and AN sat at 0.71 and 1.06 V with the input at -90% FS: the first short
+  (nfet W=1, pfet W=3) lost against the 1 kOhm sources driving through the chopper gates, and
+  the release still stored about 0.13 V of differential offset on VX.
+- Fix: the short is nfet W=20 with pfet W=60 (about 60 Ohm): AP - AN is left at about 3% of
+  the input.
+
+## Summing nodes parked at an unsettled VCMX (bias and gm, whole-circuit run, tt)
+- Seen: at the release VX sat at 0.38 V where VCMX settles at 0.58 V, and the O2 path gave
+  about a sixth of its bound (cco2 frequency difference about 3 MHz where 28 MHz was expected).
+- Cause: VCMX charged the whole summing network (about 17 pF through the reset switches) from
+  a branch of 4 uA, so it was still low when reset ended; VX then keeps that level for R_b·C_tot
+  (about 23 us), and with the pair's sources low the O2 tap ran out of headroom.
+- Fix: the VY branch runs at 12 uA (three times, same densities, same VCMX) and the benches
+  hold reset for 2 us after the supply ramp.

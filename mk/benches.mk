@@ -20,3 +20,9 @@ mc: all
 # DR-2: the ramp once more with 100 Ohm input sources instead of 1 kOhm, at typical.
 ramp-100ohm: all
 	$(PY) scripts/ramp_bench.py --local --rsrc 100 --folder build/typ_100ohm
+
+# DR-7: start-up at zero input after 1 us and 5 us resets, with and without .ic kicks on ring B
+# of each pair (8 cases at typical, 4 at a time).
+.PHONY: startup
+startup: all
+	$(PY) scripts/startup_cases.py --jobs 4

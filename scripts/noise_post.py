@@ -3,8 +3,13 @@
 The noise bench holds the choppers in one phase and writes the input-referred density S(f) (V/rtHz)
 of chop_in + cnet + gm at each of gm's two outputs: O1 (noise_o1.txt, the differential current into
 cco1, the second-order path) and O2 (noise_o2.txt, into cco2, the feed-forward path). In the band the
-second-order path carries the loop's gain and above about 0.8 MHz the feed-forward path does, so the
-noise row is the larger of the two in-band figures; each is printed. In the circuit the output current is multiplied by the chopper c(t) (+-1,
+second-order path carries the loop's gain and above about 0.8 MHz the feed-forward path does. Both
+paths drive cco2's phase: the O1 path through cco1's phase and the PWM, A1(f) = 4·FP·K1·g1/(j2πf), the
+O2 path directly, A2 = K2·g2 (Hz of cco2 per volt at the input; g the paths' transconductances from
+the bench, K1, K2 the rings' gains and FP the PWM's reach from the block contracts). Referred to the
+input, the O2 path's noise is divided by |A1/A2| = 4·FP·K1·g1/(2πf·K2·g2), which is smallest at the
+band's top, so the row takes vn^2 = vn_o1^2 + (vn_o2·|A2/A1| at 125 kHz)^2, an upper bound of the
+uncorrelated sum; each path's own figure is printed too. In the circuit the output current is multiplied by the chopper c(t) (+-1,
 edges on every 4th falling CLK edge, f_CH = f_CLK/8) and by the guard window w(t) (1 while CLK is
 high, 0 while low; the guard shorts the outputs while CLK is low). The in-band power is then
 
@@ -226,12 +231,31 @@ def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need
     return math.sqrt(total) / w0, math.sqrt(base) / w0
 
 
-def larger_of(vn_o1, vn_o2):
-    """The noise row: the larger of the two paths' in-band figures, with the path's name."""
-    for v in (vn_o1, vn_o2):
+K1_HZ_PER_A = 0.66e12   # cco1: 0.66 MHz per uA of I(O1P) - I(O1N) (block contracts, measured at tt)
+K2_HZ_PER_A = 1.04e12   # cco2: 1.04 MHz per uA of I(O2P) - I(O2N)
+FP_HZ = 2.6e6           # pwmdac with cco2: the PWM's reach at the ends of cco1's XOR range
+
+
+def o2_weight(g1, g2, f=F_HI, k1=K1_HZ_PER_A, k2=K2_HZ_PER_A, fp=FP_HZ):
+    """|A2/A1| at f: how much of the O2 path's input-referred noise reaches the output in the band."""
+    for v in (g1, g2, f, k1, k2, fp):
+        if not (isinstance(v, float) and math.isfinite(v) and v > 0):
+            raise NoiseDataError(f"not a positive gain or frequency: {v!r}")
+    return k2 * g2 * 2 * math.pi * f / (4 * fp * k1 * g1)
+
+
+def combined(vn_o1, vn_o2, weight):
+    """The noise row: the O1 path's figure with the O2 path's, weighted, added in power."""
+    for v in (vn_o1, vn_o2, weight):
         if not (isinstance(v, float) and math.isfinite(v) and v >= 0):
-            raise NoiseDataError(f"not a noise figure: {v!r}")
-    return (vn_o1, "O1") if vn_o1 >= vn_o2 else (vn_o2, "O2")
+            raise NoiseDataError(f"not a noise figure or weight: {v!r}")
+    return math.sqrt(vn_o1 ** 2 + (weight * vn_o2) ** 2)
+
+
+def gain_near(freq, gain, f=100e3):
+    """|gain| at the grid point nearest f."""
+    k = min(range(len(freq)), key=lambda i: abs(freq[i] - f))
+    return abs(gain[k])
 
 
 def main(argv):
@@ -244,22 +268,26 @@ def main(argv):
         print("usage: noise_post.py [noise_o1.txt noise_o2.txt]", file=sys.stderr)
         return 2
     try:
-        vns = []
+        vns, gains = [], []
         for pth in (p1, p2):
             f, d, o = read_noise(pth)
             gpath = os.path.join(os.path.dirname(pth), os.path.basename(pth).replace("noise_", "gain_"))
-            g = read_gain(gpath) if (o is not None and os.path.isfile(gpath)) else None
-            vns.append(inband_noise(f, d, guard=True, out=o, gain=g)[0])
+            g = read_gain(gpath)
+            vns.append(inband_noise(f, d, guard=True, out=o, gain=g if o is not None else None)[0])
+            gains.append(gain_near(*g))
         vn1, vn2 = vns
-        vn, path = larger_of(vn1, vn2)
+        weight = o2_weight(*gains)
+        vn = combined(vn1, vn2, weight)
     except NoiseDataError as e:
         print(f"noise_post: error: {e}", file=sys.stderr)
         return 1
     print(f"vn_o1_uvrms = {vn1 * 1e6:.3f}")
     print(f"vn_o2_uvrms = {vn2 * 1e6:.3f}")
     print(f"vn_uvrms = {vn * 1e6:.3f}")
-    print(f"note: vn_uvrms is the larger of vn_o1_uvrms (second-order path into cco1, which carries the loop's "
-          f"gain in the band) and vn_o2_uvrms (feed-forward path into cco2); here {path}. Each is an estimate "
+    print(f"o2_weight = {weight:.4g}")
+    print(f"note: vn_uvrms is vn_o1_uvrms (second-order path into cco1, which carries the loop's gain in the band) "
+          f"with vn_o2_uvrms (feed-forward path into cco2) times o2_weight, the two paths' gain ratio at 125 kHz, "
+          f"added in power. Each is an estimate "
           "from .noise with the choppers held in one phase: the output noise folded with the chopper (f_CH = 2 MHz) "
           "and guard (50%) timing over 1 to 125 kHz, divided by the path's signal gain (with its phase) through the chopper pair")
     return 0

@@ -84,27 +84,37 @@ def _figures(stdout):
 W10 = math.sqrt(2) * 10e-3 * math.sqrt(B)           # uV rms of a 10 nV/rtHz white density with the guard
 
 
-@pytest.mark.parametrize("o1, o2, big, which", [("noise_white_10nv.txt", "noise_white_20nv.txt", "vn_o2_uvrms", "O2"),
-                                                ("noise_white_20nv.txt", "noise_white_10nv.txt", "vn_o1_uvrms", "O1")])
-def test_main_prints_both_paths_and_the_larger(o1, o2, big, which):
+# Equal flat gains (tests/cases/gain_white_*.txt): the O2 path's weight is K2·2π·125 kHz/(4·FP·K1).
+WEIGHT = 1.04e12 * 2 * math.pi * 125e3 / (4 * 2.6e6 * 0.66e12)
+
+
+@pytest.mark.parametrize("o1, o2, n1, n2", [("noise_white_10nv.txt", "noise_white_20nv.txt", 1, 2),
+                                            ("noise_white_20nv.txt", "noise_white_10nv.txt", 2, 1)])
+def test_main_adds_the_weighted_o2_path_in_both_orders(o1, o2, n1, n2):
     r = _run(o1, o2)
     assert r.returncode == 0, r.stderr
     f = _figures(r.stdout)
-    assert f[big] == pytest.approx(2 * W10, rel=0.01)
-    assert min(f["vn_o1_uvrms"], f["vn_o2_uvrms"]) == pytest.approx(W10, rel=0.01)
-    assert f["vn_uvrms"] == pytest.approx(2 * W10, rel=0.01)
-    assert "larger of" in r.stdout and f"here {which}" in r.stdout
+    assert f["vn_o1_uvrms"] == pytest.approx(n1 * W10, rel=0.01)
+    assert f["vn_o2_uvrms"] == pytest.approx(n2 * W10, rel=0.01)
+    assert f["vn_uvrms"] == pytest.approx(W10 * math.sqrt(n1 ** 2 + (WEIGHT * n2) ** 2), rel=0.01)
     assert "estimate from .noise" in r.stdout
 
 
-def test_larger_of_both_orders():
-    assert npst.larger_of(3e-6, 5e-6) == (5e-6, "O2")
-    assert npst.larger_of(5e-6, 3e-6) == (5e-6, "O1")
+def test_o2_weight_known_and_scaled():
+    assert npst.o2_weight(50e-6, 50e-6) == pytest.approx(WEIGHT)
+    assert WEIGHT == pytest.approx(0.119, abs=0.001)
+    # twice the O2 gain doubles the weight; twice the O1 gain halves it
+    assert npst.o2_weight(50e-6, 100e-6) == pytest.approx(2 * WEIGHT)
+    assert npst.o2_weight(100e-6, 50e-6) == pytest.approx(WEIGHT / 2)
 
 
-def test_larger_of_refuses_a_garbled_figure():
+def test_combined_known_answer_and_garbled_input():
+    assert npst.combined(3e-6, 40e-6, 0.1) == pytest.approx(5e-6)
+    assert npst.combined(3e-6, 0.0, 0.1) == pytest.approx(3e-6)
     with pytest.raises(npst.NoiseDataError):
-        npst.larger_of(float("nan"), 1e-6)
+        npst.combined(float("nan"), 1e-6, 0.1)
+    with pytest.raises(npst.NoiseDataError):
+        npst.o2_weight(-1e-6, 1e-6)
 
 
 def test_main_fails_on_garbled_input():

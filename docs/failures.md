@@ -120,3 +120,27 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   (about 23 us), and with the pair's sources low the O2 tap ran out of headroom.
 - Fix: the VY branch runs at 12 uA (three times, same densities, same VCMX) and the benches
   hold reset for 2 us after the supply ramp.
+
+## The extended-phase count lost at full slew (whole-circuit run, tt)
+- Seen: after the release with the input at -90% FS the code ran 63, 54, 63, 0, 127, 126, 120
+  (functional run of the ramp's start, schematic, tt): the count slipped by whole half-cycles.
+- Cause: gm's O2 path swung cco2's frequency difference by up to about 28 MHz (its bound was
+  ±27 uA: the O2 tap shared the tail with the O1 tap, and in saturation the O1 tap's preamp
+  load pushed the whole half-tail into the O2 tap). The lead flip-flops follow ring A's tap 0
+  only, so lead lags the phase by up to half a ring period; a phase that moves more than half a
+  cycle in that time passes the next fold before the request is served, and the direction latch
+  then serves it the wrong way.
+- Fix (first step): the O2 tap has a tail of its own (6 uA), which bounds the difference at about
+  6 uA (6 MHz) with gm2 at 56 uS; pwmdac raised to 2.5 uA to keep the loop's second-order gain
+  (loop model: ramp 1.3% FS, step within 2% FS at clock 24). Still open: a lead that follows
+  more tap pairs, so that the count keeps up with any slew (the second review's case 2).
+
+## The noise row taken as the larger of the two paths (noise post, ss)
+- Seen: with the O2 tap on its small tail, the O2 path's own input-referred figure was 30.1 uV at
+  ss_1v71_m40 while the O1 path's was 19.4 uV.
+- Cause: the row took the larger of the two, but in the band the O1 path's double integration
+  carries the loop's gain: the O2 path's noise reaches the output divided by the paths' gain
+  ratio (about 9 to 6 at 125 kHz, more below).
+- Fix: the post adds the O2 path's figure times the paths' gain ratio at 125 kHz (an upper bound)
+  to the O1 path's, in power; both paths' own figures are still printed (13.6, 19.6 and 25.0 uV
+  at tt, ss_1v71_m40 and ff_1v89_125, schematic, `signoff sim ... noise`).

@@ -71,18 +71,20 @@ about 23 us, removes; chopped, it saturated gm every half chop period.)
 Error at the summing nodes: VXP − VXN = (C_in/C_tot)·(V_in − V_DAC), C_in/C_tot ≈ 4.8/7.6, so one
 full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
 
-- First-order (feed-forward) path, while CLK is high (31.25 ns a period): Δf2 = f_A − f_B of cco2
-  about 0.8 MHz per code of error (127 MHz/V at VX), so the code moves by about g = 0.8 of its
-  error each clock. Slew: |Δf2| up to 8 to 10 MHz (gm saturated), 5 to 6 codes a clock on average.
-- Second-order path: cco1's Δf1 about 0.35 MHz per code of error (55 MHz/V) while CLK is high,
-  bounded at about ±0.6 MHz when gm saturates, so a full-scale step moves cco1 by less than 0.2
-  cycle (DR-6). PWM from 5 XOR taps: Δf2 up to ±3 MHz at the ends of the XOR range
-  (k2 = 32·3 MHz ≈ 100 Mcode/s); a ramp of 1.8 FS in 128 clocks needs about 0.04 cycle of cco1.
-  The loop model's first cut (model/thinring_model.py: gm as tanh, ideal rings and quantiser; run
-  `python3 model/thinring_model.py`, model figures) gives a ramp error of 0.73% FS, most of it
-  the type-2 loop's transient at the ramp's start, a step within 2% FS from clock 15, and cco1
-  within 0.11 cycle of its middle; with half the second-order gain (--G1 27.5e6 --FP 1.5e6) the
-  ramp error is 1.52% FS.
-- cco2: f2 ≈ 9 MHz per ring at tt (6 to 12 MHz), about 0.9 MHz per uA of ring current.
-- cco1: f1 ≈ 1.1 MHz per ring at tt, N = 5: 2N·f1 = 11 MHz, between multiples of f_CH; f1/f_CH
-  = 0.55, f2/f_CLK = 0.56, f2/f1 = 8.2: none within 3% of p/q with p, q ≤ 6 (DR-4).
+- First-order (feed-forward) path, while CLK is high (31.25 ns a period): gm's O2 path, 56 uS
+  (gm bench, tt) into cco2's 1.04 MHz/uA (cco bench sweep, tt): about 58 MHz/V, 0.37 MHz of
+  f_A - f_B per code of error. Its own 6 uA tail bounds the difference at about ±6 MHz: the
+  extended-phase detector's lead flip-flops follow ring A's tap 0 only, so the phase must move
+  less than half a cycle in half a ring period (a first bound of ±28 MHz lost the count; see
+  the failure notes).
+- Second-order path: gm's O1 path, 62 uA/V bounded at ±1.13 uA, into cco1's 0.66 MHz/uA:
+  about 41 MHz/V of Δf1, bounded at about ±0.75 MHz (DR-6). PWM from 5 XOR taps, I_pwm = 2.5 uA:
+  Δf2 up to about ±2.6 MHz at the ends of the XOR range (k2 = 32·2.6 MHz ≈ 83 Mcode/s).
+- The loop model's first cut with these numbers (`python3 model/thinring_model.py --G2 58e6
+  --F2 6.15e6 --G1 41e6 --F1 0.75e6 --FP 2.6e6`, model figures): ramp error 1.30% FS, step
+  within 2% FS from clock 23 (0.55% FS at clock 24), cco1 within 0.19 cycle of its middle. Its
+  default numbers (the first targets: 127 MHz/V, ±10 MHz, 55 MHz/V, ±3 MHz) give 0.73% FS.
+- cco2: f2 ≈ 9.0 MHz per ring at tt (freq bench), 1.04 MHz per uA of ring current.
+- cco1: f1 ≈ 1.07 MHz per ring at tt, N = 5: 2N·f1 = 10.7 MHz, between multiples of f_CH;
+  f1/f_CH = 0.53, f2/f_CLK = 0.565, f2/f1 = 8.5: the nearest ratio p/q with p, q ≤ 6 is 5.9% away
+  (f2/f_CLK from 3/5) at tt (DR-4); the corners are not run yet.

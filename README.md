@@ -30,16 +30,47 @@ Modulator with Extended-Phase Detection", Leene and Constandinou, ISCAS 2018, Se
 Leaf cells are xschem schematics (xschem/), the level above is hand-written SPICE
 (spice/thinring_dsm.spice), the logic is SystemVerilog (rtl/) mapped by Yosys onto
 sky130_fd_sc_hd and simulated as the kit's cell transistors. Block contracts, signs and loop
-numbers: docs/design.md.
+numbers: docs/design.md; the review's findings and their tests: docs/review.md; design failures
+met on the way: docs/failures.md. The .sch files were first written as text, with short
+authoring scripts that placed labels on the kit symbols' pin coordinates; the .sch files are the
+sources from then on (the scripts are not part of the project).
 
 ## Results
 
-Each figure names its source (schematic: the leaf cells' schematics on transistors; model: the
-Python model) and the run that made it. Rows not met yet are listed in signoff/pending.
+Each figure names its source (schematic: the leaf cells' schematics on transistors, with junction
+areas and estimated wire loads; model: the Python loop model) and the run that made it. Rows not
+met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| Ramp error, typical (ramp_typ) | ≤ 2% FS | not yet run | |
+| Ramp error, typical (ramp_typ) | ≤ 2% FS | not met yet: see "State of the design" | schematic, `signoff run` (CI) |
+| Ramp error, every corner (ramp) | ≤ 2% FS | not met yet | schematic, `signoff run` (CI) |
+| Step to +90% FS at clock 24 (step) | ≤ 2% FS | not met yet | schematic, `signoff run` (CI) |
+| Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.6 (tt), 19.6 (ss_1v71_m40), 25.0 (ff_1v89_125) µV, an estimate from .noise | schematic, `signoff sim signoff/thinring.toml noise --corner C` |
+| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | 2.74% (mean 0.09%, σ 0.88%, 30 samples) on the schematic; the extracted core is not drawn yet | schematic, `signoff sim ... cco --corner tt` (30 samples) |
+| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | see the CI record below | schematic, `signoff run` (CI) |
+| Model SNDR, model agreement, logic benches, flow | | not built yet | |
+
+Block figures at tt (schematic, `signoff sim signoff/thinring.toml BENCH --corner tt`):
+gm2 56 µS bounded at ±5.9 µA, gm1 62 µA/V bounded at ±1.13 µA (gm); f1 1.07 MHz, f2 9.04 MHz,
+nearest low-order ratio 5.9% away (freq); code ripple 0.90 code p-p (ripple); blanking window
+2.06 ns, sampling 1.10 ns after CLK (logic_gate; at ss_1v71_m40 1.61 and 0.99 ns). The detector
+logic's Icarus bench: 226 passed, 0 failed (`make test-logic`).
+
+## State of the design
+
+This is the first whole-circuit cut. Every block is on transistors and the loop closes in
+ngspice, but the large-signal start of the ramp and the step is not yet right: the extended-phase
+detector's lead flip-flops follow ring A's tap 0 only, so they lag the phase by up to half a ring
+period, and a phase that moves faster than half a cycle in that time is counted the wrong way
+(docs/failures.md). The transconductor's feed-forward path is now bounded to keep the phase within
+that rate; a lead that follows more tap pairs is the planned fix. The model, the logic's cocotb
+bench and flow, the drawn core and the datasheet are not built yet (signoff/pending).
+
+Use: hold RST_N low for at least 2 µs after the supply is up (the bias and the parked summing
+nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the code sampled about
+1.1 ns after edge n, which stands for the input averaged over the half period (CLK high) that
+follows edge n.
 
 ## Set-up and use
 
@@ -50,7 +81,9 @@ On a fresh machine with the EDA tools and the sky130A kit of this project's mach
     make test       # the tests (pytest over tests/, including the logic's Icarus benches)
 
 Other targets: `make corner C=ss_1v71_m40` (ramp and step at one locked corner), `make mc`
-(fixed-seed mismatch of the blocks), `make ramp-100ohm` (the ramp with 100 Ω input sources).
+(fixed-seed mismatch of the blocks), `make ramp-100ohm` (the ramp with 100 Ω input sources, DR-2),
+`make startup` (start-up after 1 µs and 5 µs resets with .ic kicks, DR-7), `make test-logic` (the
+detector logic's Icarus bench).
 
 ## Sign-off
 

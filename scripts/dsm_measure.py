@@ -86,6 +86,15 @@ def samples(time, clk, bits, vdd, period):
     return edges[:-1], codes
 
 
+def samples_from(time, clk, bits, vdd, period, release):
+    """As samples, from the edge at the reset release (time `release`) on: sample 0 is that edge's."""
+    edges, codes = samples(time, clk, bits, vdd, period)
+    first = int(np.argmin(np.abs(edges - release)))
+    if abs(edges[first] - release) > period / 4:
+        raise MeasureError("no clock edge at the reset release")
+    return edges[first:], codes[first:]
+
+
 def ideal_codes(edges, period, vin_diff):
     """The ideal code of each sample: the input (a function of time, volts) averaged over CLK high after the edge."""
     codes = []

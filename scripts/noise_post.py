@@ -131,19 +131,7 @@ def _integrate_psd(freq, psd, a, b):
         return 0.0
 
     def at(x):
-        if x <= freq[0]:
-            return psd[0]
-        if x >= freq[-1]:
-            return psd[-1]
-        lo, hi = 0, len(freq) - 1
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if freq[mid] <= x:
-                lo = mid
-            else:
-                hi = mid
-        t = (x - freq[lo]) / (freq[hi] - freq[lo])
-        return psd[lo] + t * (psd[hi] - psd[lo])
+        return _interp(freq, psd, x)
 
     xs = [a] + [f for f in freq if a < f < b] + [b]
     return sum(0.5 * (at(x0) + at(x1)) * (x1 - x0) for x0, x1 in zip(xs, xs[1:]))

@@ -57,12 +57,11 @@ def body(release_edge, kicks):
 
 def average_at_24(path, release_edge, vdd=1.8):
     time, data = m.read_wrdata(path, SIGNALS)
-    edges, codes = m.samples(time, data["clk"], [data[f"d{k}"] for k in range(6, -1, -1)], vdd, T)
-    release = TCLK0 + release_edge * T
-    first = int(np.argmin(np.abs(edges - release)))
-    if abs(edges[first] - release) > T / 4 or len(codes) < first + 25:
+    edges, codes = m.samples_from(time, data["clk"], [data[f"d{k}"] for k in range(6, -1, -1)], vdd, T,
+                                  TCLK0 + release_edge * T)
+    if len(codes) < 25:
         raise m.MeasureError(f"{path}: no 24 samples after the release")
-    return float(np.mean(codes[first + 17: first + 25]))
+    return float(np.mean(codes[17:25]))
 
 
 def run_case(name, reset_us, kicks):

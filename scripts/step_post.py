@@ -30,12 +30,8 @@ def input_diff(t):
 
 def measure(path, vdd):
     time, data = m.read_wrdata(path, SIGNALS)
-    edges, codes = m.samples(time, data["clk"], [data[f"d{k}"] for k in range(6, -1, -1)], vdd, T)
     release = TCLK0 + RELEASE_EDGE * T
-    first = int(np.argmin(np.abs(edges - release)))
-    if abs(edges[first] - release) > T / 4:
-        raise m.MeasureError("no clock edge at the reset release")
-    edges, codes = edges[first:], codes[first:]
+    edges, codes = m.samples_from(time, data["clk"], [data[f"d{k}"] for k in range(6, -1, -1)], vdd, T, release)
     if len(codes) < STEP_AT + 25:
         raise m.MeasureError(f"only {len(codes)} samples after reset, the step needs {STEP_AT + 25}")
     ideal = m.ideal_codes(edges, T, input_diff)

@@ -144,3 +144,14 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - Fix: the post adds the O2 path's figure times the paths' gain ratio at 125 kHz (an upper bound)
   to the O1 path's, in power; both paths' own figures are still printed (13.6, 19.6 and 25.0 uV
   at tt, ss_1v71_m40 and ff_1v89_125, schematic, `signoff sim ... noise`).
+
+## Start-up at zero input drifts and slips (make startup, schematic, tt) — open
+- Seen: after a 1 us reset at zero input the code drifted from 63 to 56 over 25 clocks; with
+  cco1's ring B kicked by an .ic it jumped from 56 to 3 and stayed near the rail (8-cycle
+  averages at clock 24: 58.8, 5.1, 58.5, 58.6 code for the four kick cases).
+- Cause, not yet confirmed: at zero input cco2's rings sit near phase difference 0, where the
+  lead flip-flops sample TB0 at TA0's edges that nearly coincide; the Icarus bench has no
+  metastability, and the transistor circuit can serve a request from a metastable lead. The
+  drift at zero input points also to an offset in the O1 path (VCMX is not settled after 1 us).
+- Next: a lead from more tap pairs with a proper synchroniser, and the reset long enough for the
+  bias (the benches use 2 us).

@@ -43,12 +43,12 @@ met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| Ramp error, typical (ramp_typ) | ≤ 2% FS | not met yet: see "State of the design" | schematic, `signoff run` (CI) |
-| Ramp error, every corner (ramp) | ≤ 2% FS | not met yet | schematic, `signoff run` (CI) |
-| Step to +90% FS at clock 24 (step) | ≤ 2% FS | not met yet | schematic, `signoff run` (CI) |
+| Ramp error, typical (ramp_typ) | ≤ 2% FS | 137.8% FS: unmet, the count slips (see "State of the design") | schematic, `signoff run` in a clean clone (CI check of this state) |
+| Ramp error, every corner (ramp) | ≤ 2% FS | 137.8% FS (tt), 163.8% FS (ff_1v89_125): unmet | schematic, `signoff run` in a clean clone |
+| Step to +90% FS at clock 24 (step), start-up (startup) | ≤ 2% FS | unmet: the code slips and drifts (start-up cases at tt: 58.8 and 71.4 code at clock 24 after 1 and 5 µs resets, against 63.5) | schematic, `make startup` |
 | Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.6 (tt), 19.6 (ss_1v71_m40), 25.0 (ff_1v89_125) µV, an estimate from .noise | schematic, `signoff sim signoff/thinring.toml noise --corner C` |
 | Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | 2.74% (mean 0.09%, σ 0.88%, 30 samples) on the schematic; the extracted core is not drawn yet | schematic, `signoff sim ... cco --corner tt` (30 samples) |
-| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | see the CI record below | schematic, `signoff run` (CI) |
+| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | 0.359 mW (stretch 0.35 mW: missed by 0.009) | schematic, ramp bench in `signoff run` in a clean clone |
 | Model SNDR, model agreement, logic benches, flow | | not built yet | |
 
 Block figures at tt (schematic, `signoff sim signoff/thinring.toml BENCH --corner tt`):
@@ -71,6 +71,10 @@ Use: hold RST_N low for at least 2 µs after the supply is up (the bias and the 
 nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the code sampled about
 1.1 ns after edge n, which stands for the input averaged over the half period (CLK high) that
 follows edge n.
+
+Simulation cost (DR-13): the whole-circuit ramp took 3043 s of ngspice at tt and 2903 s at
+ff_1v89_125 (single-threaded, eight runs sharing the machine's 8 cores; the ramp bench's wall_s),
+over the plan's 30 minutes; the logic's 2,300 transistors are most of the 3,000.
 
 ## Set-up and use
 

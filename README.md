@@ -73,7 +73,7 @@ nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the cod
 follows edge n.
 
 Simulation cost (DR-13): the whole-circuit ramp took 3043 s of ngspice at tt and 2903 s at
-ff_1v89_125 (single-threaded, eight runs sharing the machine's 8 cores; the ramp bench's wall_s),
+ff_1v89_125 (single-threaded, with up to four other simulations on the 8 cores; the ramp bench's wall_s),
 over the plan's 30 minutes; the logic's 2,300 transistors are most of the 3,000.
 
 ## Set-up and use

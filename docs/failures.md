@@ -155,3 +155,17 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   drift at zero input points also to an offset in the O1 path (VCMX is not settled after 1 us).
 - Next: a lead from more tap pairs with a proper synchroniser, and the reset long enough for the
   bias (the benches use 2 us).
+
+## The planted fault stopped reaching its row (signoff faults check, clean clone)
+- Seen: the first planted slip (gm's O1 tap drawn 8 um instead of 800 um) left the noise row at
+  20.5 to 26.4 uV once the O1 tap carried the whole 46 uA tail: no item went from pass to fail.
+- Fix: the planted slip is now the pair's tail written as 5 units instead of 46 (noise 33.5 uV at
+  tt and 75.3 uV at ss_1v71_m40 with it, `signoff sim ... noise` on a patched copy).
+
+## The step bench never ran under signoff run (clean clone)
+- Seen: `signoff run` reported "schematic of dsm_logic: there is no file
+  build/xschem/dsm_logic.spice" for the step and start-up rows, while `signoff sim` ran the deck.
+- Cause: a deck's supplies are traced through its cells' ports, which signoff reads from each
+  cell's schematic; the logic cell had only its netlist key, so the library's schematic pattern
+  was tried.
+- Fix: the logic cell's netlist is also named as its schematic.

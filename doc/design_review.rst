@@ -22,7 +22,7 @@ work, and stand on the pending list until then.
 Case 2: a fast fold is served the wrong way
 -------------------------------------------
 
-The lead flip-flop follows the rings only at their edges, so it can lag the phase by several
+A lead flip-flop follows the rings only at their edges, so it can lag the phase by several
 codes. If a request is served only while AND(U) or NOR(U) is high, a request that rises after
 AND(U) has fallen is not served as UP; the code then falls as the phase rises, the loop's
 feedback turns positive until the next fold, and the count slips by a whole ring cycle.

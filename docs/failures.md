@@ -126,7 +126,7 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   (functional run of the ramp's start, schematic, tt): the count slipped by whole half-cycles.
 - Cause: gm's O2 path swung cco2's frequency difference by up to about 28 MHz (its bound was
   ±27 uA: the O2 tap shared the tail with the O1 tap, and in saturation the O1 tap's preamp
-  load pushed the whole half-tail into the O2 tap). The lead flip-flops follow ring A's tap 0
+  load pushed the whole half-tail into the O2 tap). The detector's lead flip-flops follow ring A's tap 0
   only, so lead lags the phase by up to half a ring period; a phase that moves more than half a
   cycle in that time passes the next fold before the request is served, and the direction latch
   then serves it the wrong way.

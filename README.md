@@ -95,3 +95,10 @@ The project needs the `signoff` tool (installed on the machine image; `signoff h
 `.ci/run` builds everything from source, runs the tests and `signoff run` on each configuration
 in signoff/. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item
 that failed stands in signoff/pending, which CI prints.
+
+The one full `.ci/run` of this state in a clean clone with an empty HOME took 3474 s on 8 cores
+and ended SIGNOFF FAIL, for two causes mended after it: the step bench did not run under
+`signoff run` (the logic cell had no schematic key) and the planted fault no longer reached the
+noise limit after the transconductor's rework (it was replaced). Those mends were checked piece
+by piece (the step deck starting under `signoff run`; the new fault's noise at tt and ss), not by
+a second full run. With the step bench running beside the ramp, CI should take about an hour.

@@ -45,7 +45,8 @@ met yet stand in signoff/pending with their reasons.
 |---|---|---|---|
 | Ramp error, typical (ramp_typ) | ≤ 2% FS | 137.8% FS: unmet, the count slips (see "State of the design") | schematic, `signoff run` in a clean clone (CI check of this state) |
 | Ramp error, every corner (ramp) | ≤ 2% FS | 137.8% FS (tt), 163.8% FS (ff_1v89_125): unmet | schematic, `signoff run` in a clean clone |
-| Step to +90% FS at clock 24 (step), start-up (startup) | ≤ 2% FS | unmet: the code slips and drifts (start-up cases at tt: 58.8 and 71.4 code at clock 24 after 1 and 5 µs resets, against 63.5) | schematic, `make startup` |
+| Step to +90% FS at clock 24 (step) | ≤ 2% FS | 0.43% FS at tt (within 2% from clock 23), 2.72% FS at ff_1v89_125: unmet at ff; ss not measured | schematic, `signoff sim signoff/thinring.toml step --corner C` |
+| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | 2.76% FS (tt), 4.92% FS (ff_1v89_125): unmet; the DR-7 cases after 1 and 5 µs resets: 58.8 and 71.4 code against 63.5 | schematic, same runs; `make startup` |
 | Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.6 (tt), 19.6 (ss_1v71_m40), 25.0 (ff_1v89_125) µV, an estimate from .noise | schematic, `signoff sim signoff/thinring.toml noise --corner C` |
 | Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | 2.74% (mean 0.09%, σ 0.88%, 30 samples) on the schematic; the extracted core is not drawn yet | schematic, `signoff sim ... cco --corner tt` (30 samples) |
 | Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | 0.359 mW (stretch 0.35 mW: missed by 0.009) | schematic, ramp bench in `signoff run` in a clean clone |
@@ -72,7 +73,8 @@ nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the cod
 1.1 ns after edge n, which stands for the input averaged over the half period (CLK high) that
 follows edge n.
 
-Simulation cost (DR-13): the whole-circuit ramp took 3043 s of ngspice at tt and 2903 s at
+Simulation cost (DR-13): the step bench took 1155 s of ngspice at tt and at ff_1v89_125 (plan: 15
+minutes); the whole-circuit ramp took 3043 s of ngspice at tt and 2903 s at
 ff_1v89_125 (single-threaded, with up to four other simulations on the 8 cores; the ramp bench's wall_s),
 over the plan's 30 minutes; the logic's 2,300 transistors are most of the 3,000.
 

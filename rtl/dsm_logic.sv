@@ -43,9 +43,10 @@ module dsm_logic (
   // ---------------------------------------------------------------- clocks and window
   // The window opens when clkn falls (CLK rising) and closes when clkd rises: about 2.1 ns at tt
   // (1.5 to 3 ns at the corners) through five dlygate4sd3 and one dlygate4sd1 (about 0.39 and
-  // 0.2 ns each on transistors at tt).  clk_s0, after two dlygate4sd3 and the dlygate4sd1
-  // (about 1 ns), gives the sampling edge through the or2 below (about 1.2 ns).
-  logic clkn, clk1, clk2, clk_s0, clk3, clk4, clk5, clkd, clk_s0n, sclk;
+  // 0.2 ns each on transistors at tt).  clk3, after three dlygate4sd3 and the dlygate4sd1
+  // (about 1.4 ns), gives the sampling edge through the or2 below (about 1.5 ns at tt, and at
+  // least 1.2 ns at ss_1v71_m40: DR-10), about 0.6 ns before the window closes.
+  logic clkn, clk1, clk2, clk_s0, clk3, clk4, clkd, clk3n, sclk;
   (* keep *) sky130_fd_sc_hd__inv_2         u_clkn (.A(CLK),    .Y(clkn));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly1 (.A(CLK),    .X(clk1));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly2 (.A(clk1),   .X(clk2));
@@ -53,10 +54,10 @@ module dsm_logic (
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly4 (.A(clk_s0), .X(clk3));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly5 (.A(clk3),   .X(clk4));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly6 (.A(clk4),   .X(clkd));
-  // Sampling clock: low from the rising CLK edge until clk_s0 rises (about 1.2 ns with the or2), so the
-  // sampling flops' master latches follow the ring-rate Φ lines only during that interval.
-  (* keep *) sky130_fd_sc_hd__or2_4 u_sclk (.A(clkn), .B(clk_s0), .X(sclk));
-  (* keep *) sky130_fd_sc_hd__inv_1 u_s0n  (.A(clk_s0), .Y(clk_s0n));
+  // Sampling clock: low from the rising CLK edge until clk3 rises, so the sampling flops'
+  // master latches follow the ring-rate Φ lines only during that interval.
+  (* keep *) sky130_fd_sc_hd__or2_4 u_sclk (.A(clkn), .B(clk3), .X(sclk));
+  (* keep *) sky130_fd_sc_hd__inv_1 u_s3n  (.A(clk3), .Y(clk3n));
 
   // ---------------------------------------------------------------- phase lines
   logic [14:0] phi;
@@ -77,36 +78,82 @@ module dsm_logic (
   (* keep *) sky130_fd_sc_hd__nand2_1 u_e  (.A(set_n), .B(eb), .Y(e));
   (* keep *) sky130_fd_sc_hd__nand3_1 u_eb (.A(any_phi), .B(rstb), .C(e), .Y(eb));
 
-  // ---------------------------------------------------------------- lead (DR-8)
-  // lead = 1 when ring B leads ring A.  A rising-edge flop on TA0 takes TB0 and a falling-edge
-  // one takes NOT TB0; the one that took the last TA0 edge is selected by TA0 itself.  Both sit
-  // at the fold exactly where they can go metastable, so lead is re-timed by a second flop on
-  // the next tap edge: TA0 XOR TA1 rises one stage delay (T2/30, about 3.7 ns at tt) after each
-  // TA0 edge.
-  logic lead_r, lead_f, lead_m, rclk, lead;
-  always_ff @(posedge TA[0] or negedge rstb)
-    if (!rstb) lead_r <= 1'b0; else lead_r <= TB[0];
-  always_ff @(negedge TA[0] or negedge rstb)
-    if (!rstb) lead_f <= 1'b0; else lead_f <= ~TB[0];
-  assign lead_m = TA[0] ? lead_r : lead_f;
-  assign rclk   = TA[0] ^ TA[1];
-  always_ff @(posedge rclk or negedge rstb)
-    if (!rstb) lead <= 1'b0; else lead <= lead_m;
+  // ---------------------------------------------------------------- lead (DR-8, DR-21)
+  // lead = 1 when ring B leads ring A (phase difference, modulo one cycle, in (0.5, 1)).
+  // Each ring's taps 0, 5 and 10 have six edges a cycle, five stages (T2/6) apart; each edge
+  // clocks a flop that takes the other ring's same tap (rising edge: the tap; falling edge: its
+  // complement, so both flops store "lead").  Both rings observe: the faster ring's edges are
+  // the more frequent, so the update interval is at most T_fast/6 whichever way the phase runs
+  // (DR-21: |Δf|max·(T_fast/6 + 2 stages) ≤ 0.4 cycle and < 31 ns).
+  //   ring A, tap k:  rising TA_k takes TB_k;      falling TA_k takes NOT TB_k
+  //   ring B, tap k:  rising TB_k takes NOT TA_k;  falling TB_k takes TA_k
+  // At a fold the two edges coincide and a flop may go metastable; its value is taken over
+  // two stages later (at least 3.9 ns at the fastest ring: the retiming rule of DR-15), by the
+  // pulse w_k = T_{k+2} XOR T_{k+4}, high from two to four stages after each edge of tap k.
+  // The three pulses of a ring never overlap (their sources are five stages apart).
+  // Each ring keeps its last retimed value (leadA, leadB, taken as its pulse ends) and writes
+  // the shared lead latch only when its new value differs from its own last one: a ring's
+  // stale sample, retimed after a fresher one of the other ring, then writes nothing.  The
+  // latch follows whichever ring changed last.
+  logic [2:0] mra, mfa, ma3, wa3, mrb, mfb, mb3, wb3;
+  for (genvar i = 0; i < 3; i++) begin : g_lead
+    localparam int k = 5 * i;
+    always_ff @(posedge TA[k] or negedge rstb)
+      if (!rstb) mra[i] <= 1'b0; else mra[i] <= TB[k];
+    always_ff @(negedge TA[k] or negedge rstb)
+      if (!rstb) mfa[i] <= 1'b0; else mfa[i] <= ~TB[k];
+    always_ff @(posedge TB[k] or negedge rstb)
+      if (!rstb) mrb[i] <= 1'b0; else mrb[i] <= ~TA[k];
+    always_ff @(negedge TB[k] or negedge rstb)
+      if (!rstb) mfb[i] <= 1'b0; else mfb[i] <= TA[k];
+    // the flop that took tap k's last edge: the rising one while the tap is high
+    (* keep *) sky130_fd_sc_hd__mux2_1 u_ma (.A0(mfa[i]), .A1(mra[i]), .S(TA[k]), .X(ma3[i]));
+    (* keep *) sky130_fd_sc_hd__mux2_1 u_mb (.A0(mfb[i]), .A1(mrb[i]), .S(TB[k]), .X(mb3[i]));
+    (* keep *) sky130_fd_sc_hd__xor2_1 u_wa (.A(TA[k+2]), .B(TA[k+4]), .X(wa3[i]));
+    (* keep *) sky130_fd_sc_hd__xor2_1 u_wb (.A(TB[k+2]), .B(TB[k+4]), .X(wb3[i]));
+  end
+  // Which of taps 0, 5, 10 moved last: the six edges run TA0 up, TA5 down, TA10 up, TA0 down,
+  // TA5 up, TA10 down, so after an edge of tap 0 TA0 == TA5, of tap 5 TA5 == TA10, of tap 10
+  // TA10 == TA0 (exactly one pair is equal at any time).  The choice changes at the next edge,
+  // a stage after the pulse of the last one has ended.
+  logic ma, mb, wa, wb, leada, leadb, set_a, rst_a, set_b, rst_b, lead, lead_n, rst_l;
+  assign ma = (TA[0] ~^ TA[5]) ? ma3[0] : ((TA[5] ~^ TA[10]) ? ma3[1] : ma3[2]);
+  assign mb = (TB[0] ~^ TB[5]) ? mb3[0] : ((TB[5] ~^ TB[10]) ? mb3[1] : mb3[2]);
+  (* keep *) sky130_fd_sc_hd__or3_1 u_wao (.A(wa3[0]), .B(wa3[1]), .C(wa3[2]), .X(wa));
+  (* keep *) sky130_fd_sc_hd__or3_1 u_wbo (.A(wb3[0]), .B(wb3[1]), .C(wb3[2]), .X(wb));
+  always_ff @(negedge wa or negedge rstb)
+    if (!rstb) leada <= 1'b0; else leada <= ma;
+  always_ff @(negedge wb or negedge rstb)
+    if (!rstb) leadb <= 1'b0; else leadb <= mb;
+  // set / reset of the lead latch while a pulse is high and the ring's value has changed
+  (* keep *) sky130_fd_sc_hd__and3b_1 u_sa (.A_N(leada), .B(wa), .C(ma), .X(set_a));
+  (* keep *) sky130_fd_sc_hd__and3b_1 u_ra (.A_N(ma), .B(wa), .C(leada), .X(rst_a));
+  (* keep *) sky130_fd_sc_hd__and3b_1 u_sb (.A_N(leadb), .B(wb), .C(mb), .X(set_b));
+  (* keep *) sky130_fd_sc_hd__and3b_1 u_rb (.A_N(mb), .B(wb), .C(leadb), .X(rst_b));
+  // NOR latch, cleared in reset
+  (* keep *) sky130_fd_sc_hd__inv_1  u_rstl (.A(rstb), .Y(rst_l));
+  (* keep *) sky130_fd_sc_hd__nor4_1 u_lq  (.A(rst_a), .B(rst_b), .C(rst_l), .D(lead_n), .Y(lead));
+  (* keep *) sky130_fd_sc_hd__nor3_1 u_lqn (.A(set_a), .B(set_b), .C(lead), .Y(lead_n));
 
   // ---------------------------------------------------------------- request and count
   // REQ = lead XOR Q5 is a level; an event is REQ outside the window, and its rising edge
-  // clocks the count.  The count's new Q5 clears REQ, which ends the pulse.  A request met by
-  // the window is held until it closes (deferred, never dropped); served, it is gone (never
-  // doubled).  Reset: m = 8 (n = 4, Gray 1100), lead = 0, e = 0 (cnt = lead ? 3 : 4 once the
-  // first TA0 edge has set lead).
-  // The event is the counter's clock: REQ and its gate are kit cells, so that no synthesis
-  // can fold them into a two-level form with a hazard.  A single input changes at a time
-  // (lead, or one Gray bit), so the XOR tree gives clean edges.
+  // clocks the count.  The count's new Q5 clears REQ through four delay cells (about 1.6 ns at
+  // tt), so the event lasts about 2 ns: at least three times a flop's minimum clock pulse at
+  // ss_1v71_m40 (DR-15).  A request met by the window is held until it closes (deferred, never
+  // dropped); served, it is gone (never doubled).  Reset: m = 8 (n = 4, Gray 1100), lead = 0,
+  // e = 0.  Q5 is the parity of the Gray count.  REQ and the event gate are kit cells, so that
+  // no synthesis can fold them into a two-level form with a hazard; a single input changes at
+  // a time (lead, or one Gray bit), so the XOR tree gives clean edges.
   logic [3:0] g;       // Gray code of m
-  logic p01, p23l, req, ev;
-  (* keep *) sky130_fd_sc_hd__xor2_1 u_p01  (.A(g[0]), .B(g[1]), .X(p01));
-  (* keep *) sky130_fd_sc_hd__xor3_1 u_p23l (.A(g[2]), .B(g[3]), .C(lead), .X(p23l));
-  (* keep *) sky130_fd_sc_hd__xor2_1 u_req  (.A(p01), .B(p23l), .X(req));       // lead XOR Q5
+  logic p01, p23, q5, q5d1, q5d2, q5d3, q5d, req, ev;
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_p01 (.A(g[0]), .B(g[1]), .X(p01));
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_p23 (.A(g[2]), .B(g[3]), .X(p23));
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_q5  (.A(p01), .B(p23), .X(q5));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d1 (.A(q5),   .X(q5d1));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d2 (.A(q5d1), .X(q5d2));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d3 (.A(q5d2), .X(q5d3));
+  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d4 (.A(q5d3), .X(q5d));
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_req (.A(q5d), .B(lead), .X(req));
   // clkn and clkd both low = inside the window: the event waits
   (* keep *) sky130_fd_sc_hd__o21a_1 u_ev   (.A1(clkn), .A2(clkd), .B1(req), .X(ev));
   always_ff @(posedge ev or negedge rstb)
@@ -119,7 +166,7 @@ module dsm_logic (
     end
 
   // ---------------------------------------------------------------- sampling (DR-10)
-  // 18 flops take Φ and the count at sclk's rising edge, about 1.2 ns into the window: after
+  // 18 flops take Φ and the count at sclk's rising edge, about 1.5 ns into the window: after
   // a last event's clock-to-Q and the parity XORs, and while events are held.  Gray bit 2 of m
   // is 1 exactly in range (m = 4..11).  Past an end the sample is forced to full scale: Φs = 0
   // and count 7 (Gray 1110, Q5 = 1, so U = 1: code 127) or 0 (Gray 0110, Q5 = 0: code 0).
@@ -127,7 +174,7 @@ module dsm_logic (
   // s1 takes 1.  The sampled Gray bit 2 is then always 1 and is not stored.
   logic [14:0] ps;
   logic s0, s1, s3, rb_s;
-  assign rb_s = rstb & (g[2] | clk_s0n | clkd);
+  assign rb_s = rstb & (g[2] | clk3n | clkd);
   always_ff @(posedge sclk or negedge rb_s)
     if (!rb_s) begin ps <= '0; s0 <= 1'b0; end
     else begin ps <= phi; s0 <= g[0]; end
@@ -159,7 +206,7 @@ module dsm_logic (
   // ---------------------------------------------------------------- DOUT
   // Σ = popcount of Φs by 11 full adders; ΣU = Q5s ? 15 − Σ : Σ = Σ XOR Q5s.
   // DOUT = 16·cnt + ΣU of the sample, registered on the next rising CLK edge: DOUT after
-  // rising edge k+1 is the code sampled about 1.2 ns after rising edge k (one clock of latency).
+  // rising edge k+1 is the code sampled about 1.5 ns after rising edge k (one clock of latency).
   logic [4:0] sa, ca;
   logic       sb0, cb0, cb1, sc0, cc0, sc1, cc1, cc2;
   logic [3:0] sum;

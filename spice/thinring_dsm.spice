@@ -2,7 +2,7 @@
 * Leaf cells (xschem, netlisted by make into build/xschem/) and the detector logic (SystemVerilog,
 * mapped by Yosys onto sky130_fd_sc_hd into build/logic/) are included by the benches, not here.
 * Net names carry no brackets (buses are NAME0..NAMEn), so that ngspice can probe them.
-* Signal path and signs: the project's block contracts (docs/design.md) and the architecture's
+* Signal path and signs: the project's block contracts (doc/design.md) and the architecture's
 * "Signal path". Ports:
 *   VDD VSS     1.71 to 1.89 V, one domain for analog and logic
 *   VREF        DAC reference, 1.2 V from the chip

@@ -293,17 +293,16 @@ module tb_dsm_logic;
   // One fold crossing (dir = +1 or -1) with the request placed x ns after the rising edge.
   task fold_case(input integer dir, input real x);
     integer n0;
-    reg lm0;
     begin
       n0 = n_of(dut.g);
       @(posedge CLK); clk_free = 1'b0;
       @(negedge CLK); #(31.25);
-      lm0 = dut.lead_m;
       slipK = 10; slipB = dir * 10;
-      @(dut.lead_m);
-      // lead (re-timed) changes at the next ring A edge (TA1) plus clock-to-Q: that is the
-      // request; put the rising CLK edge x ns before it.
-      t_rise_req = tA_last + DT0 + 0.3 - x;
+      // The first lead flop to take a tap edge after the crossing changes (clock-to-Q 0.3 ns
+      // after the edge); lead follows two stages after that edge: that is the request; put
+      // the rising CLK edge x ns before it.
+      @(dut.mra or dut.mfa or dut.mrb or dut.mfb);
+      t_rise_req = $realtime - 0.3 + 2.0 * DT0 - x;
       have_rise = 1'b1; clk_free = 1'b1;
       wait (slipB == 0);
       clocks(5);

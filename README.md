@@ -30,8 +30,8 @@ Modulator with Extended-Phase Detection", Leene and Constandinou, ISCAS 2018, Se
 Leaf cells are xschem schematics (xschem/), the level above is hand-written SPICE
 (spice/thinring_dsm.spice), the logic is SystemVerilog (rtl/) mapped by Yosys onto
 sky130_fd_sc_hd and simulated as the kit's cell transistors. Block contracts, signs and loop
-numbers: docs/design.md; the review's findings and their tests: docs/review.md; design failures
-met on the way: docs/failures.md. The .sch files were first written as text, with short
+numbers: doc/design.md; the review's findings and their tests: doc/review.md; design failures
+met on the way: doc/failures.md. The .sch files were first written as text, with short
 authoring scripts that placed labels on the kit symbols' pin coordinates; the .sch files are the
 sources from then on (the scripts are not part of the project).
 
@@ -64,7 +64,7 @@ This is the first whole-circuit cut. Every block is on transistors and the loop 
 ngspice, but the large-signal start of the ramp and the step is not yet right: the extended-phase
 detector's lead flip-flops follow ring A's tap 0 only, so they lag the phase by up to half a ring
 period, and a phase that moves faster than half a cycle in that time is counted the wrong way
-(docs/failures.md). The transconductor's feed-forward path is now bounded to keep the phase within
+(doc/failures.md). The transconductor's feed-forward path is now bounded to keep the phase within
 that rate; a lead that follows more tap pairs is the planned fix. The model, the logic's cocotb
 bench and flow, the drawn core and the datasheet are not built yet (signoff/pending).
 

@@ -169,3 +169,24 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   cell's schematic; the logic cell had only its netlist key, so the library's schematic pattern
   was tried.
 - Fix: the logic cell's netlist is also named as its schematic.
+
+## Ring taps bunched in pairs, second time (cco2, schematic, tt; design review DR-16)
+- Seen: with both edges starved the taps still came in pairs: TA14 to TA0 about 1 ns and TA0 to
+  TA1 about 6 ns after TA0 rose, where T2/30 is about 4 ns (tap intervals 1.25 and 6.96 ns,
+  ratio 0.31 to 1.71 to T2/30; hand run of the cco bench at tt without mismatch, stage 4's nodes
+  saved).
+- Cause, from the stage's nodes: the starving currents were equal (2.45 and 2.46 uA), but (1)
+  each stage switches at about 0.73 V, not at mid-swing: its pfet turns on at Vin 0.76 V and its
+  nfet at 0.71 V, and the side that turns on wins at once because the holding side's starving
+  device sits in triode with no current; at 0.9 V a stage's fall delay was 2.4 ns and its rise
+  delay 5.9 ns. (2) The tap restorer (W=0.42 L=2 both, the pfet three times weaker) added 0.6 ns
+  to rising and 5.2 ns to falling taps. (3) Stage 0's series reset switch between its inverter
+  and its starving device added a precharged node whose charge made its falling edge about
+  0.8 ns fast.
+- Fix: the restorer is the ring's pfet (W=2 L=0.44) over a narrow nfet (W=0.7 L=0.44), whose
+  threshold (about 0.78 V at tt) is where a stage's rising and falling outputs are equally
+  spaced, with like drive both ways; stage 0's reset switch moved under its starving device;
+  the ring inverters' L from 0.44 to 0.55 to give back the restorer's smaller gate load. Tap
+  intervals over T2/30 (cco bench, schematic, no mismatch): 0.943 to 1.064 at tt, 0.983 to 1.049
+  at ss_1v71_m40, 0.957 to 1.051 at ff_1v89_125; f2 8.26 MHz at 10 uA (was 8.18), gain 0.99 MHz
+  per uA at tt (was 1.07 on the same bench).

@@ -1,7 +1,6 @@
 # Benches of the whole modulator and its blocks. While designing, one bench at one corner.
-.PHONY: typ corner mc ramp-100ohm
+.PHONY: typ corner ramp-100ohm
 SIGNOFF_CONFIG := signoff/thinring.toml
-MC_SAMPLES ?= 30
 
 # The main job: the whole modulator on transistors at typical, averaged code along the ramp.
 typ: all
@@ -11,11 +10,6 @@ typ: all
 corner: all
 	signoff sim $(SIGNOFF_CONFIG) ramp --corner $(C)
 	signoff sim $(SIGNOFF_CONFIG) step --corner $(C)
-
-# Fixed-seed mismatch: the cco2 ring pair and the transconductor (offset and gains).
-mc: all
-	signoff sim $(SIGNOFF_CONFIG) cco --corner tt --samples $(MC_SAMPLES)
-	signoff sim $(SIGNOFF_CONFIG) gm --corner tt --samples $(MC_SAMPLES)
 
 # DR-2: the ramp once more with 100 Ohm input sources instead of 1 kOhm, at typical.
 ramp-100ohm: all

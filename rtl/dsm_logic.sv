@@ -84,18 +84,18 @@ module dsm_logic (
   // clocks a flop that takes the other ring's same tap (rising edge: the tap; falling edge: its
   // complement, so both flops store "lead").  Both rings observe: the faster ring's edges are
   // the more frequent, so the update interval is at most T_fast/6 whichever way the phase runs
-  // (DR-21: |Δf|max·(T_fast/6 + 2 stages) ≤ 0.4 cycle and < 31 ns).
+  // (DR-21: |Δf|max·(T_fast/6 + retiming) ≤ 0.4 cycle and < 31 ns).
   //   ring A, tap k:  rising TA_k takes TB_k;      falling TA_k takes NOT TB_k
   //   ring B, tap k:  rising TB_k takes NOT TA_k;  falling TB_k takes TA_k
-  // At a fold the two edges coincide and a flop may go metastable; its value is taken over
-  // two stages later (at least 3.9 ns at the fastest ring: the retiming rule of DR-15), by the
-  // pulse w_k = T_{k+2} XOR T_{k+4}, high from two to four stages after each edge of tap k.
-  // The three pulses of a ring never overlap (their sources are five stages apart).
-  // Each ring keeps its last retimed value (leadA, leadB, taken as its pulse ends) and writes
-  // the shared lead latch only when its new value differs from its own last one: a ring's
-  // stale sample, retimed after a fresher one of the other ring, then writes nothing.  The
-  // latch follows whichever ring changed last.
-  logic [2:0] mra, mfa, ma3, wa3, mrb, mfb, mb3, wb3;
+  // At a fold the two edges coincide and a flop may go metastable.  Its value is written into
+  // the lead latch a fixed time later, the same for both rings, so that writes land in the
+  // order of their samples and the last write is the newest sample: each ring's edges of taps
+  // 0, 5 and 10 toggle its parity p = T0 ^ T5 ^ T10, and p through eleven delay cells (about
+  // 4.3 ns at tt, at least 3 ns at every corner: the retiming rule of DR-15) opens a write
+  // pulse that four more cells close (about 1.6 ns).  A retiming that follows the sampling
+  // ring's own stages instead lets a slow ring's old sample land after a fresh one of the fast
+  // ring (loop model: slips from 6.75 MHz at ff_1v89_125; doc/failures.md).
+  logic [2:0] mra, mfa, ma3, mrb, mfb, mb3;
   for (genvar i = 0; i < 3; i++) begin : g_lead
     localparam int k = 5 * i;
     always_ff @(posedge TA[k] or negedge rstb)
@@ -109,31 +109,40 @@ module dsm_logic (
     // the flop that took tap k's last edge: the rising one while the tap is high
     (* keep *) sky130_fd_sc_hd__mux2_1 u_ma (.A0(mfa[i]), .A1(mra[i]), .S(TA[k]), .X(ma3[i]));
     (* keep *) sky130_fd_sc_hd__mux2_1 u_mb (.A0(mfb[i]), .A1(mrb[i]), .S(TB[k]), .X(mb3[i]));
-    (* keep *) sky130_fd_sc_hd__xor2_1 u_wa (.A(TA[k+2]), .B(TA[k+4]), .X(wa3[i]));
-    (* keep *) sky130_fd_sc_hd__xor2_1 u_wb (.A(TB[k+2]), .B(TB[k+4]), .X(wb3[i]));
   end
   // Which of taps 0, 5, 10 moved last: the six edges run TA0 up, TA5 down, TA10 up, TA0 down,
   // TA5 up, TA10 down, so after an edge of tap 0 TA0 == TA5, of tap 5 TA5 == TA10, of tap 10
-  // TA10 == TA0 (exactly one pair is equal at any time).  The choice changes at the next edge,
-  // a stage after the pulse of the last one has ended.
-  logic ma, mb, wa, wb, leada, leadb, set_a, rst_a, set_b, rst_b, lead, lead_n, rst_l;
+  // TA10 == TA0 (exactly one pair is equal at any time).  The choice holds until the next edge,
+  // five stages later (at least 11 ns at the fastest ring), after the write pulse has ended.
+  logic ma, mb, pa, pb, wa, wb, set_a, rst_a, set_b, rst_b, lead, lead_n, rst_l;
   assign ma = (TA[0] ~^ TA[5]) ? ma3[0] : ((TA[5] ~^ TA[10]) ? ma3[1] : ma3[2]);
   assign mb = (TB[0] ~^ TB[5]) ? mb3[0] : ((TB[5] ~^ TB[10]) ? mb3[1] : mb3[2]);
-  (* keep *) sky130_fd_sc_hd__or3_1 u_wao (.A(wa3[0]), .B(wa3[1]), .C(wa3[2]), .X(wa));
-  (* keep *) sky130_fd_sc_hd__or3_1 u_wbo (.A(wb3[0]), .B(wb3[1]), .C(wb3[2]), .X(wb));
-  always_ff @(negedge wa or negedge rstb)
-    if (!rstb) leada <= 1'b0; else leada <= ma;
-  always_ff @(negedge wb or negedge rstb)
-    if (!rstb) leadb <= 1'b0; else leadb <= mb;
-  // set / reset of the lead latch while a pulse is high and the ring's value has changed
-  (* keep *) sky130_fd_sc_hd__and3b_1 u_sa (.A_N(leada), .B(wa), .C(ma), .X(set_a));
-  (* keep *) sky130_fd_sc_hd__and3b_1 u_ra (.A_N(ma), .B(wa), .C(leada), .X(rst_a));
-  (* keep *) sky130_fd_sc_hd__and3b_1 u_sb (.A_N(leadb), .B(wb), .C(mb), .X(set_b));
-  (* keep *) sky130_fd_sc_hd__and3b_1 u_rb (.A_N(mb), .B(wb), .C(leadb), .X(rst_b));
-  // NOR latch, cleared in reset
-  (* keep *) sky130_fd_sc_hd__inv_1  u_rstl (.A(rstb), .Y(rst_l));
-  (* keep *) sky130_fd_sc_hd__nor4_1 u_lq  (.A(rst_a), .B(rst_b), .C(rst_l), .D(lead_n), .Y(lead));
-  (* keep *) sky130_fd_sc_hd__nor3_1 u_lqn (.A(set_a), .B(set_b), .C(lead), .Y(lead_n));
+  (* keep *) sky130_fd_sc_hd__xor3_1 u_pa (.A(TA[0]), .B(TA[5]), .C(TA[10]), .X(pa));
+  (* keep *) sky130_fd_sc_hd__xor3_1 u_pb (.A(TB[0]), .B(TB[5]), .C(TB[10]), .X(pb));
+  logic [15:0] pad, pbd;   // the parities through the delay cells: pad[0] = pa
+  assign pad[0] = pa;
+  assign pbd[0] = pb;
+  for (genvar n = 0; n < 15; n++) begin : g_rt
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_da (.A(pad[n]), .X(pad[n+1]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_db (.A(pbd[n]), .X(pbd[n+1]));
+  end
+  // write pulses: from 11 to 15 cells after each edge
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_wa (.A(pad[11]), .B(pad[15]), .X(wa));
+  (* keep *) sky130_fd_sc_hd__xor2_1 u_wb (.A(pbd[11]), .B(pbd[15]), .X(wb));
+  (* keep *) sky130_fd_sc_hd__and2_1  u_sa (.A(wa), .B(ma), .X(set_a));
+  (* keep *) sky130_fd_sc_hd__and2b_1 u_ra (.A_N(ma), .B(wa), .X(rst_a));
+  (* keep *) sky130_fd_sc_hd__and2_1  u_sb (.A(wb), .B(mb), .X(set_b));
+  (* keep *) sky130_fd_sc_hd__and2b_1 u_rb (.A_N(mb), .B(wb), .X(rst_b));
+  // NOR latch, cleared in reset.  A set wins over a reset while both are high, which happens
+  // only when both rings' write pulses overlap at a fold, where either value reads within one
+  // code; the one that ends later then writes alone.  (Without the priority, two unlike pulses
+  // that end together would leave the latch to a race.)
+  logic s_any, r_eff;
+  (* keep *) sky130_fd_sc_hd__or2_1   u_sany (.A(set_a), .B(set_b), .X(s_any));
+  (* keep *) sky130_fd_sc_hd__o21ba_1 u_reff (.A1(rst_a), .A2(rst_b), .B1_N(s_any), .X(r_eff));
+  (* keep *) sky130_fd_sc_hd__inv_1   u_rstl (.A(rstb), .Y(rst_l));
+  (* keep *) sky130_fd_sc_hd__nor3_1  u_lq   (.A(r_eff), .B(rst_l), .C(lead_n), .Y(lead));
+  (* keep *) sky130_fd_sc_hd__nor2_1  u_lqn  (.A(s_any), .B(lead), .Y(lead_n));
 
   // ---------------------------------------------------------------- request and count
   // REQ = lead XOR Q5 is a level; an event is REQ outside the window, and its rising edge

@@ -1,5 +1,6 @@
-"""Known answers for the loop model's first cut (model/thinring_model.py)."""
+"""Known answers for the loop model (model/thinring_model.py): loop, detector, lead rule, corners."""
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -25,6 +26,98 @@ def test_dc_input_reads_its_code():
 
 
 def test_zero_input_sits_at_mid_scale():
+    # 30 tap edges a cycle: the loop's ripple about the 63|64 fold reads 62 to 65.
     codes, phi1 = tm.simulate(tm.Loop(), lambda t: 0.0, 40)
-    assert set(codes[8:]) <= {63, 64}
+    assert set(codes[8:]) <= {62, 63, 64, 65}
+    assert np.mean(codes[8:]) == pytest.approx(63.5, abs=0.5)
     assert np.max(np.abs(phi1 - 0.25)) < 0.05
+
+
+def test_edge_positions():
+    assert tm.edge_positions(()) == pytest.approx(np.arange(30) / 30)
+    paired = [1, 6] * 15                                  # taps bunched in pairs (DR-16)
+    p = tm.edge_positions(paired)
+    assert p[:4] == pytest.approx([0, 1 / 105, 7 / 105, 8 / 105])
+    with pytest.raises(ValueError, match="30 positive intervals"):
+        tm.edge_positions([1] * 29)
+
+
+def test_code_map_and_clamp():
+    det = tm.Detector(tm.Loop())
+    det.sigma, det.m = 5, 8          # Q5 = 0: 64 + 5
+    assert det.code() == 69
+    det.m = 9                        # Q5 = 1: 80 + 15 - 5
+    assert det.code() == 90
+    det.m = 12
+    assert det.code() == 127 and det.code(clamp=False) == 133
+    det.m = 3
+    assert det.code() == 0
+
+
+def test_count_follows_direction_latch():
+    # lead = 1 against Q5 = 0 asks for a fold; e picks which one: AND fold up (8 -> 9),
+    # NOR fold down (8 -> 7); served outside the window only, after t_serve.
+    for e, want in ((1, 9), (0, 7)):
+        det = tm.Detector(tm.Loop())
+        det.e, det.lead = e, 1
+        det._serve(0.5e-9)               # inside the 2 ns window: deferred
+        assert det.m == 8 and det.serve_at is None
+        det._serve(10e-9)
+        det._serve(11e-9)
+        assert det.m == want
+    det = tm.Detector(tm.Loop())
+    det.m, det.e, det.lead = 15, 0, 0    # Q5 = 1, lead 0: the NOR fold above 15 is clamped
+    det._serve(10e-9)
+    assert det.serve_at is None and det.m == 15
+
+
+def test_slip_count():
+    assert tm.slips(np.array([0, 1, 0, 2, 2, 1, 0, -2])) == 2
+    assert tm.slips(np.array([0, 1, -1, 0])) == 0
+
+
+def test_constant_difference_slips_above_the_schemes_limit():
+    # ring A's tap 0 alone keeps up at 3 MHz either way; at -12 MHz ring A runs at 3 MHz and its
+    # tap 0 edges come every 167 ns (two folds): slips. Taps 0, 5, 10 of both rings retimed by a
+    # fixed 4 ns keep up; retimed by four stages of the sampling ring, the slow ring's samples
+    # are 44 ns old when they land and overwrite the fast ring's: slips again.
+    loop = tm.Loop(lead="a0")
+    for df in (3e6, -3e6):
+        assert tm.epd_case(loop, "const", df)[0] == 0
+    assert tm.epd_case(loop, "const", -12e6)[0] > 0
+    three = dataclasses.replace(loop, lead="ab0_5_10")
+    assert tm.epd_case(dataclasses.replace(three, t_retime=4e-9), "const", -12e6)[0] == 0
+    assert tm.epd_case(three, "const", -12e6)[0] > 0
+    assert tm.epd_case(dataclasses.replace(loop, lead="ideal"), "const", -12e6)[0] == 0
+
+
+def test_a_ring_writes_the_lead_only_on_its_own_change():
+    det = tm.Detector(tm.Loop(lead="ab0"))
+    det.updates = [(1e-9, "B", 1), (2e-9, "A", 0), (3e-9, "A", 1)]
+    det.advance(0.0, 1.5e-9, 9e6, 9e6)
+    assert det.lead == 1                 # B changed 0 -> 1: written
+    det.advance(1.5e-9, 1.0e-9, 9e6, 9e6)
+    assert det.lead == 1                 # A's 0 is no change of A's own: not written
+    det.advance(2.5e-9, 1.0e-9, 9e6, 9e6)
+    assert det.lead == 1 and det.last == {"A": 1, "B": 1}
+
+
+def test_lead_rule():
+    # a0: slow ring 9 - 4 = 5 MHz, one tap: 100 ns + 0 retiming, 8 MHz x 100 ns = 0.8 cycle.
+    loop = tm.Loop(lead="a0", f2=9e6, t_retime=0.0)
+    rule, span = tm.lead_rule(loop, 8e6)
+    assert span == pytest.approx(100e-9) and rule == pytest.approx(0.8)
+    # both rings, three taps: fast ring 13 MHz, 1/(6 x 13 MHz) + 2 ns.
+    rule, span = tm.lead_rule(dataclasses.replace(loop, lead="ab0_5_10", t_retime=2e-9), 8e6)
+    assert span == pytest.approx(1 / 78e6 + 2e-9)
+    assert rule == pytest.approx(8e6 * (1 / 78e6 + 2e-9))
+
+
+def test_corner_table_is_complete_and_errors_are_clear():
+    with pytest.raises(KeyError, match="no block numbers"):
+        tm.loop_at("fs_1v8_27")
+    for corner in tm.CORNERS:
+        loop = tm.loop_at(corner)
+        assert loop.F2 > 0 and loop.FP > 0 and 0.2 < loop.a_vx < 0.6 and 5e6 < loop.f2 < 15e6
+    with pytest.raises(KeyError, match="unknown lead"):
+        tm.Detector(tm.Loop(lead="c7"))

@@ -61,6 +61,7 @@ module tb_dsm_logic;
   // ------------------------------------------------------------------ rings
   localparam real F0  = 9.0e6;                // Hz, cco2 at tt
   localparam real DT0 = 1.0e9 / (30.0 * F0);  // ns, one stage
+  localparam real T_RETIME = 11.0 * 0.40;     // ns: the lead's write after a tap edge (11 delay cells)
   localparam real T_SETTLE = 17.0 * DT0 + 4.0; // half a ring period, two stages, window, margin
   integer eA = 0, eB = 0;
   real    tA_last = 0.0, tB_last = 0.0;
@@ -299,10 +300,10 @@ module tb_dsm_logic;
       @(negedge CLK); #(31.25);
       slipK = 10; slipB = dir * 10;
       // The first lead flop to take a tap edge after the crossing changes (clock-to-Q 0.3 ns
-      // after the edge); lead follows two stages after that edge: that is the request; put
-      // the rising CLK edge x ns before it.
+      // after the edge); lead follows the retiming delay after that edge: that is the
+      // request; put the rising CLK edge x ns before it.
       @(dut.mra or dut.mfa or dut.mrb or dut.mfb);
-      t_rise_req = $realtime - 0.3 + 2.0 * DT0 - x;
+      t_rise_req = $realtime - 0.3 + T_RETIME - x;
       have_rise = 1'b1; clk_free = 1'b1;
       wait (slipB == 0);
       clocks(5);

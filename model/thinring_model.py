@@ -16,9 +16,10 @@ Detector, as the logic builds it (block contracts, "The code"; rtl/dsm_logic.sv)
                   measured intervals of a cycle, uniform if none are given)
     Phi_k         = TA_k XOR TB_k,  Sigma = number of Phi_k high
     lead          true lead = [frac(Delta) > 1/2] (ring B ahead), sampled at the edges of the
-                  scheme's taps and rings and retimed t_retime later; each ring writes the lead
-                  only when its own retimed value changes (so a slow ring's stale sample,
-                  retimed after a fresher one of the other ring, writes nothing)
+                  scheme's taps and rings and written t_retime later, the same fixed time for
+                  both rings, so that writes land in the order of their samples; the last write
+                  wins (t_retime < 0: the sampling ring's own stages instead, the first cut's
+                  retiming)
     direction e   = 1 when AND(Phi) (Sigma = 15) was last seen, 0 when NOR(Phi) (Sigma = 0)
     count m       m = n + 4 (n the half-cycle count, 0..7 in range); Q5 = m mod 2
     REQ           = lead XOR Q5; an event is REQ outside the window [edge, edge + t_win), and
@@ -118,7 +119,7 @@ class Loop:
     FP: float = 2.6e6       # Hz: pwmdac at the ends of cco1's XOR range (i_pwm · K2)
     f2: float = 9.0e6       # Hz: cco2's ring frequency at zero difference
     lead: str = "a0"        # lead scheme, a key of LEADS
-    t_retime: float = -1.0  # s: lead sample to lead flop; < 0: the scheme's stages of the sampling ring
+    t_retime: float = 4.3e-9  # s: lead sample to its write (11 delay cells at tt); < 0: the sampling ring's stages
     t_win: float = 2.0e-9   # s: blanking window after each rising CLK edge
     t_s: float = 1.2e-9     # s: sampling tap after the rising CLK edge
     t_d: float = 3.0e-9     # s: DAC update after the edge (window, flops, drivers)
@@ -238,8 +239,7 @@ class Detector:
         elif self.updates:
             while self.updates and self.updates[0][0] <= t_end:
                 _, ring, value = self.updates.pop(0)
-                if value != self.last[ring]:     # a ring writes the lead only when its own value changes
-                    self.lead = self.last[ring] = value
+                self.lead = self.last[ring] = value   # the last write wins (the detector's lead latch)
         if self.serve_at is not None or self.lead != (self.m & 1):
             self._serve(t_end)
 

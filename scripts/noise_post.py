@@ -219,9 +219,9 @@ def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need
     return math.sqrt(total) / w0, math.sqrt(base) / w0
 
 
-K1_HZ_PER_A = 0.66e12   # cco1: 0.66 MHz per uA of I(O1P) - I(O1N) (block contracts, measured at tt)
-K2_HZ_PER_A = 1.04e12   # cco2: 1.04 MHz per uA of I(O2P) - I(O2N)
-FP_HZ = 2.6e6           # pwmdac with cco2: the PWM's reach at the ends of cco1's XOR range
+K1_HZ_PER_A = 0.62e12   # cco1: 0.62 MHz per uA of I(O1P) - I(O1N) (block contracts, measured at tt)
+K2_HZ_PER_A = 0.99e12   # cco2: 0.99 MHz per uA of I(O2P) - I(O2N) (cco bench, tt)
+FP_HZ = 4.95e6          # pwmdac with cco2: the PWM's reach at the ends of cco1's XOR range (5 uA)
 
 
 def o2_weight(g1, g2, f=F_HI, k1=K1_HZ_PER_A, k2=K2_HZ_PER_A, fp=FP_HZ):

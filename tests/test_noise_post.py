@@ -85,7 +85,7 @@ W10 = math.sqrt(2) * 10e-3 * math.sqrt(B)           # uV rms of a 10 nV/rtHz whi
 
 
 # Equal flat gains (tests/cases/gain_white_*.txt): the O2 path's weight is K2·2π·125 kHz/(4·FP·K1).
-WEIGHT = 1.04e12 * 2 * math.pi * 125e3 / (4 * 2.6e6 * 0.66e12)
+WEIGHT = 0.99e12 * 2 * math.pi * 125e3 / (4 * 4.95e6 * 0.62e12)
 
 
 @pytest.mark.parametrize("o1, o2, n1, n2", [("noise_white_10nv.txt", "noise_white_20nv.txt", 1, 2),
@@ -102,7 +102,7 @@ def test_main_adds_the_weighted_o2_path_in_both_orders(o1, o2, n1, n2):
 
 def test_o2_weight_known_and_scaled():
     assert npst.o2_weight(50e-6, 50e-6) == pytest.approx(WEIGHT)
-    assert WEIGHT == pytest.approx(0.119, abs=0.001)
+    assert WEIGHT == pytest.approx(0.0633, abs=0.001)
     # twice the O2 gain doubles the weight; twice the O1 gain halves it
     assert npst.o2_weight(50e-6, 100e-6) == pytest.approx(2 * WEIGHT)
     assert npst.o2_weight(100e-6, 50e-6) == pytest.approx(WEIGHT / 2)

@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} 20 670 0 0 {name=l17 sig_type=std_logic lab=DB}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 sig_type=std_logic lab=VXN}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l19 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 sig_type=std_logic lab=S}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MLA[1:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MLA[5:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l21 sig_type=std_logic lab=Q2N}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l22 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {O2 sinks: 2 units W=1 L=12 on VBL (1 uA each, overdrive about 0.3 V: low gm, low noise); O2 keeps about 1 uA DC} 50 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MLB[1:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {O2 sinks: 6 units W=1 L=12 on VBL (1 uA each, overdrive about 0.3 V: low gm, low noise): the half-tail, so O2 keeps no DC and cco2's rings sit near 12.5 uA with pwmdac's share} 50 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MLB[5:0] L=12 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l25 sig_type=std_logic lab=Q2P}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l26 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l27 sig_type=std_logic lab=VSS}
@@ -230,11 +230,11 @@ C {devices/lab_pin.sym} 1580 190 0 0 {name=l149 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l150 sig_type=std_logic lab=GUARDB}
 C {devices/lab_pin.sym} 1580 130 0 0 {name=l151 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 1580 160 0 0 {name=l152 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MT2[5:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=MT2[11:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l201 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l202 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l203 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l204 sig_type=std_logic lab=VDD}
-T {O2 tail: 6 pfet units on VBP, about 6 uA of its own, so |I(O2P) - I(O2N)| is bounded at about 6 uA (about 6 MHz of cco2)} 1950 -20 0 0 0.2 0.2 {}
-T {while the gain stays at the pair's I/(2 n U_T), about 90 uS: the extended-phase detector's lead flip-flops follow} 1950 -5 0 0 0.2 0.2 {}
-T {ring A's tap 0 only, so the phase difference must move less than half a cycle in half a ring period.} 1950 10 0 0 0.2 0.2 {}
+T {O2 tail: 12 pfet units on VBP, about 12 uA of its own, so |I(O2P) - I(O2N)| is bounded at about 12 uA (about 12 MHz of cco2)} 1950 -20 0 0 0.2 0.2 {}
+T {with the gain at the pair's I/(2 n U_T): the step row's slew at ss and ff (loop model with each corner's block numbers, DR-26);} 1950 -5 0 0 0.2 0.2 {}
+T {the detector's lead follows both rings' taps 0, 5 and 10, within DR-21's rule at 1.25 times this bound plus pwmdac's.} 1950 10 0 0 0.2 0.2 {}

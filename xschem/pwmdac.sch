@@ -11,16 +11,11 @@ C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=O2N}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MU0[4:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=PS0[4:0]}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=PS[4:0]}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MU1[4:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l5 sig_type=std_logic lab=PS[4:0]}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=PS0[4:0]}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {Five cells, each a stack of 2 VBP units (W=2 L=4): I_pwm/5 = 0.5 uA a cell, I_pwm = 2.5 uA: about ±2.6 MHz of cco2 at the ends of the XOR range (the loop model wants about 2.6 MHz with gm's O2 path bounded at 6 uA)} -100 80 0 0 0.25 0.25 {}
+T {Five cells, each one VBP unit (W=2 L=4): I_pwm/5 = 1 uA a cell, I_pwm = 5 uA: about ±5 MHz of cco2 at the ends of the XOR range (loop model with each corner's block numbers: with gm's O2 bound at 12 uA, the step and ramp rows at tt and ss_1v71_m40)} -100 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MSP[4:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l13 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=PDB[4:0]}

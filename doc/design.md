@@ -39,8 +39,14 @@ include it.
 ## The code
 
 Φ_k = TA_k XOR TB_k (k = 0..14, same ring position in both rings), Σ = number of Φ_k high.
-lead = 1 when ring B leads ring A (phase difference of cco2 modulo one cycle in (0.5, 1)); taken
-by flip-flops on ring A's tap 0 edges (rising: D = TB_0; falling: D = NOT TB_0). cnt = {Q7,Q6,Q5},
+lead = 1 when ring B leads ring A (phase difference of cco2 modulo one cycle in (0.5, 1)). It is
+taken at the edges of taps 0, 5 and 10 of both rings (six edges a ring a cycle, five stages
+apart): ring A's rising tap k takes TB_k, its falling tap k NOT TB_k; ring B's rising tap k takes
+NOT TA_k, its falling tap k TA_k. Each sample is written into the lead latch a fixed eleven delay
+cells after its edge (about 4.3 ns at tt, at least 3 ns at every corner), the same for both
+rings, so that writes land in the order of their samples and the newest wins; the faster ring's
+edges bound the update interval at T_fast/6 (DR-21). The count's event lasts about 2 ns (Q5
+reaches the request through four delay cells, DR-15). cnt = {Q7,Q6,Q5},
 Q5 = lead except while a request is in flight. U_k = Φ_k XOR Q5, code = 16·cnt + ΣU: 0..127,
 mid-scale 63.5 at zero phase difference (cnt 3|4). DAC lines: DP[14:0] = U (one unit each),
 DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
@@ -71,20 +77,24 @@ about 23 us, removes; chopped, it saturated gm every half chop period.)
 Error at the summing nodes: VXP − VXN = (C_in/C_tot)·(V_in − V_DAC), C_in/C_tot ≈ 4.8/7.6, so one
 full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
 
-- First-order (feed-forward) path, while CLK is high (31.25 ns a period): gm's O2 path, 56 uS
-  (gm bench, tt) into cco2's 1.04 MHz/uA (cco bench sweep, tt): about 58 MHz/V, 0.37 MHz of
-  f_A - f_B per code of error. Its own 6 uA tail bounds the difference at about ±6 MHz: the
-  extended-phase detector's lead flip-flops follow ring A's tap 0 only, so the phase must move
-  less than half a cycle in half a ring period (a first bound of ±28 MHz lost the count; see
-  the failure notes).
-- Second-order path: gm's O1 path, 62 uA/V bounded at ±1.13 uA, into cco1's 0.66 MHz/uA:
-  about 41 MHz/V of Δf1, bounded at about ±0.75 MHz (DR-6). PWM from 5 XOR taps, I_pwm = 2.5 uA:
-  Δf2 up to about ±2.6 MHz at the ends of the XOR range (k2 = 32·2.6 MHz ≈ 83 Mcode/s).
-- The loop model's first cut with these numbers (`python3 model/thinring_model.py --G2 58e6
-  --F2 6.15e6 --G1 41e6 --F1 0.75e6 --FP 2.6e6`, model figures): ramp error 1.30% FS, step
-  within 2% FS from clock 23 (0.55% FS at clock 24), cco1 within 0.19 cycle of its middle. Its
-  default numbers (the first targets: 127 MHz/V, ±10 MHz, 55 MHz/V, ±3 MHz) give 0.73% FS.
-- cco2: f2 ≈ 9.0 MHz per ring at tt (freq bench), 1.04 MHz per uA of ring current.
+- First-order (feed-forward) path, while CLK is high (31.25 ns a period): gm's O2 path, 102 uS
+  bounded at ±11.8 uA (gm bench, tt, `signoff sim ... gm`) into cco2's 0.99 MHz/uA (cco bench,
+  tt): about 100 MHz/V. Its own 12 uA tail bounds the difference at about ±12 MHz; its 6 uA sinks
+  a side take the half-tail, so it feeds cco2 no DC. The first cut's 6 uA tail (56 uS) slewed the
+  step too slowly at ss and ff (DR-26), and the loop model with each corner's measured block
+  numbers chose 12 uA with pwmdac's 5 uA.
+- Second-order path: gm's O1 path, 62 uA/V bounded at ±1.13 uA, into cco1's 0.62 MHz/uA:
+  about 39 MHz/V of Δf1, bounded at about ±0.7 MHz (DR-6). PWM from 5 XOR taps, I_pwm = 5 uA
+  (one unit a cell): Δf2 up to about ±5 MHz at the ends of the XOR range.
+- Summing node: a_vx = 0.318 V per full scale of error at tt (the network's parasitic
+  capacitance makes C_in/C_tot about 0.50, not the 0.63 planned; avx deck of the loop model).
+- Loop model (model/thinring_model.py, detector timing and each corner's block numbers, model
+  figures): ramp 1.52 / 1.49 / 4.08% FS and step error at clock 24 0.16 / 0.24 / 3.70% FS at tt /
+  ss_1v71_m40 / ff_1v89_125. At ff_1v89_125 the loop is too slow with any O2 bound and pwmdac
+  current: f2 falls to about 6.5 MHz and the O1 path's gain gm1·K1 to about 16 MHz/V (39 at tt),
+  so its rows stay open there (signoff/pending).
+- cco2: f2 ≈ 9.4 MHz per ring at tt, 8.9 at ss_1v71_m40, 6.5 at ff_1v89_125 (freq bench, before
+  the O2 and pwmdac change, which keeps each ring's mean current); 0.99, 0.80 and 0.79 MHz per uA.
 - cco1: f1 ≈ 1.07 MHz per ring at tt, N = 5: 2N·f1 = 10.7 MHz, between multiples of f_CH;
   f1/f_CH = 0.53, f2/f_CLK = 0.565, f2/f1 = 8.5: the nearest ratio p/q with p, q ≤ 6 is 5.9% away
   (f2/f_CLK from 3/5) at tt (DR-4); the corners are not run yet.

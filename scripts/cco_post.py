@@ -86,7 +86,7 @@ def main(d):
     t, cols = read_wrdata(os.path.join(d, 'cco_waves.txt'), names)
     thr = vdd / 2
     fa = frequency(t, get(cols, 'ta0'), thr, t0, t1, min_cycles=3)
-    fa2 = frequency(t, get(cols, 'ta0'), thr, t2, t3, min_cycles=3)
+    fa2 = frequency(t, get(cols, 'ta0'), thr, t2, t3, min_cycles=2)
     iv, order, period = tap_intervals(t, [get(cols, 'ta%d' % k) for k in range(N_STAGES)], thr, t0, t1)
     rmin, rmax = tap_ratios(iv, period)
     print('gain_mhz_ua = %.4f' % ((fa2 - fa) / 1e6 / (di * 1e6)))

@@ -14,10 +14,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / 'tests' / 'cases'
 VDD = 1.8
 N = 15
-WINDOW = 'vdd 1.8\nwindow 0.4e-6 2.0e-6\nstep 2.4e-6 3.2e-6 2.0e-6\n'
+WINDOW = 'vdd 1.8\nwindow 0.4e-6 2.4e-6\nstep 2.8e-6 4.0e-6 2.0e-6\n'
 
 
-def ring_edges(units, f1, f2=None, t_step=2.0e-6, t_end=3.2e-6):
+def ring_edges(units, f1, f2=None, t_step=2.4e-6, t_end=4.0e-6):
     """Edge times of an inverting 15-stage ring whose 30 phase steps a cycle take `units` (in T/30,
     summing to 30), at f1 up to t_step and f2 after. Phase step j is tap j mod 15; it rises when
     j mod 15 + j div 15 is even (TA0 rises, TA1 falls, ..., TA0 falls at step 15, TA1 rises, ...)."""
@@ -38,7 +38,7 @@ def ring_edges(units, f1, f2=None, t_step=2.0e-6, t_end=3.2e-6):
 
 def write_case(d, units, f1=8e6, f2=None, drop_tap=None):
     """Waves (0.1 ns grid, 0.4 ns linear edges) and window file of a ring with the given spacing."""
-    t = np.arange(0, 3.2e-6, 0.1e-9)
+    t = np.arange(0, 4.0e-6, 0.1e-9)
     cols = {}
     for k, ev in ring_edges(units, f1, f2).items():
         pts_t, pts_v = [0.0], [0.0 if ev[0][1] else VDD]
@@ -112,7 +112,7 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(om.MeasureError, match='garbled'):
         cco_post.read_window(str(CASES / 'cco_window_garbled.txt'))
     with pytest.raises(om.MeasureError, match='needs a vdd, a window and a step'):
-        (tmp_path / 'w.txt').write_text('vdd 1.8\nwindow 0.4e-6 2.0e-6\n')
+        (tmp_path / 'w.txt').write_text('vdd 1.8\nwindow 0.4e-6 2.4e-6\n')
         cco_post.read_window(str(tmp_path / 'w.txt'))
     write_case(tmp_path, [1.0] * 30)
     # a wave file without tap 14

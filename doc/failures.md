@@ -190,3 +190,56 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   intervals over T2/30 (cco bench, schematic, no mismatch): 0.943 to 1.064 at tt, 0.983 to 1.049
   at ss_1v71_m40, 0.957 to 1.051 at ff_1v89_125; f2 8.26 MHz at 10 uA (was 8.18), gain 0.99 MHz
   per uA at tt (was 1.07 on the same bench).
+
+## The drawn pair runs at half its frequency (cco2, extracted, tt) — open
+- Seen: the first drawing (layout/cco2.tcl; DRC clean, LVS match) runs at 4.77 MHz where the
+  schematic runs at 8.26 MHz (cco bench at tt, `signoff run signoff/cco2.toml`); gain 0.52 MHz
+  per uA; tap intervals 0.887 to 1.275 of T2/30, the widest after stage 0, whose node carries
+  2.5 fF more wire.
+- Cause: a stage switches only about 10 fF at 2.5 uA an edge (f = I/(2 N C VDD)): adding 2 fF
+  to every stage node in the schematic drops f2 from 8.23 to 6.84 MHz and 4 fF to 5.86 MHz (hand
+  runs at tt). The drawing puts 7.8 fF of wire on each stage node (10.3 fF on stage 0's): metal3
+  lines through the slice, a 16 um track to the stage two slices on, metal2 stubs. The schematic
+  carried estimated wire loads on the taps only, none on the stage nodes.
+  Extracted at the corners: 4.54 MHz (ss_1v71_m40), 3.64 MHz (ff_1v89_125); ring mismatch
+  mean -/+ 3 sigma -2.69 / +3.02 % over 30 samples (schematic: -2.64 / +2.63 %).
+- Next: the stage nodes' wire estimate in the schematic and the stage re-sized with it, then a
+  drawing that meets the estimate. Hand runs at tt with the drawn wire as estimate (7.8 fF a
+  node): inverters L=0.15 and a restorer of W=1 / 0.42, L=0.15 give 9.05 MHz with even taps but
+  1.58 MHz per uA; with about 2.5 fF a node (a compact core) inverters L=0.42 give 8.17 MHz,
+  1.07 MHz per uA, taps 0.944 to 1.081. Stage 0's extra wire (its reset pfet's drain) must go.
+
+## The lead retimed by the sampling ring's own stages (detector, loop model and epd bench, tt)
+- Seen: the first lead from taps 0, 5 and 10 of both rings wrote each sample two stages of its
+  own ring after the edge, and a ring wrote only when its own value changed. The epd bench on
+  that logic (schematic, tt, default tolerances with a 1 ns step) gave 27 slips: one 32-code slip
+  after a full-slew peak, 16 in the dither about 63|64. The loop model with the same timing
+  tracked only 9.75 / 9.25 / 6.75 MHz of frequency difference at tt / ss_1v71_m40 / ff_1v89_125.
+- Cause: at full slew the slow ring's stages are long (17 to 67 ns), so its sample landed after a
+  fresher one of the fast ring; when it was a change for the slow ring it overwrote the lead, and
+  the fast ring, whose own value had not changed, did not write it back until the next fold.
+- Fix: every sample is written a fixed eleven delay cells after its edge (about 4.3 ns at tt, at
+  least 3 ns at every corner), the same for both rings, so writes land in the order of their
+  samples and the last write wins (loop model: 18.75 / 17.75 / 13.0 MHz tracked).
+
+## The lead latch raced in the zero-delay logic bench (Icarus, make test-logic)
+- Seen: the Icarus bench ran out of memory at the first release of reset.
+- Cause: both rings start together, so both rings' write pulses began and ended at the same
+  instant with unlike values (a sample at a fold); a set-reset latch released from set and reset
+  at once has no defined state, and with zero-delay gates it oscillated in one time step. On
+  transistors the same release is a metastable race.
+- Fix: a set wins over a reset while both are high (an o21ba gate on the reset), so a release
+  together leaves a defined value; at a fold either value reads within one code.
+
+## The loop slewed too slowly at ss and ff (loop model with each corner's numbers; DR-26)
+- Seen: the loop model with each corner's measured block numbers and the detector's timing gave
+  step errors at clock 24 of 6.1 / 9.0 / 7.8% FS at tt / ss_1v71_m40 / ff_1v89_125 with gm's
+  O2 bound at 6 uA and pwmdac at 2.5 uA (the transistor step had shown about 2 codes a clock at
+  ss and ff).
+- Cause: cco2's gain is 0.80 MHz/uA at ss and ff (0.99 at tt), the summing node gives 0.32 V per
+  full scale (0.40 planned), and the guard halves the integration time: the feed-forward path
+  bounded at 6 uA could not move the phase 57 codes in 16 clocks.
+- Fix: gm's O2 tail 12 uA with 6 uA sinks a side (no DC into cco2), pwmdac 5 uA: model step
+  0.16 / 0.24% FS at tt / ss. At ff_1v89_125 no O2 bound and pwmdac current meets the step
+  (best 3.1 to 3.7% FS): f2 falls to about 6.5 MHz and the O1 path's gain to 16 MHz/V there;
+  open (signoff/pending).

@@ -16,10 +16,10 @@ Vinp inp_src 0 PWL(0 {vcm-0.45*vfs} {t32} {vcm-0.45*vfs} {t160} {vcm+0.45*vfs})
 Vinn inn_src 0 PWL(0 {vcm+0.45*vfs} {t32} {vcm+0.45*vfs} {t160} {vcm-0.45*vfs})
 Rinp inp_src INP {rsrc}
 Rinn inn_src INN {rsrc}
-* Simulator settings: bypass and KLU for speed; reltol 3e-3, trtol 10 and chgtol 1e-13 cut the time
-* steps by about half against the defaults (timing probe at tt); charge on the summing nodes is
-* conserved by the integration whatever the step, and the loop corrects the rings' phase errors.
-.option bypass=1 klu reltol=3e-3 trtol=10 chgtol=1e-13
+* Simulator settings: default tolerances with a 1 ns maximum step, bypass and KLU. The relaxed
+* tolerances of the first cut (reltol 3e-3, trtol 10) lost the detector's pulses (DR-14); the
+* comparison of settings against default tolerances with a 0.2 ns step is in the review table.
+.option bypass=1 klu
 .save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
 .tran 0.5n {tstop} 0 1n
 .control

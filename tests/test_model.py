@@ -78,26 +78,26 @@ def test_slip_count():
 
 def test_constant_difference_slips_above_the_schemes_limit():
     # ring A's tap 0 alone keeps up at 3 MHz either way; at -12 MHz ring A runs at 3 MHz and its
-    # tap 0 edges come every 167 ns (two folds): slips. Taps 0, 5, 10 of both rings retimed by a
-    # fixed 4 ns keep up; retimed by four stages of the sampling ring, the slow ring's samples
-    # are 44 ns old when they land and overwrite the fast ring's: slips again.
+    # tap 0 edges come every 167 ns (two folds): slips. Taps 0, 5, 10 of both rings written a
+    # fixed 4 ns after their edges keep up; written after the sampling ring's own stages, the
+    # slow ring's samples are tens of ns old when they land and overwrite the fast ring's: slips.
     loop = tm.Loop(lead="a0")
     for df in (3e6, -3e6):
         assert tm.epd_case(loop, "const", df)[0] == 0
     assert tm.epd_case(loop, "const", -12e6)[0] > 0
     three = dataclasses.replace(loop, lead="ab0_5_10")
     assert tm.epd_case(dataclasses.replace(three, t_retime=4e-9), "const", -12e6)[0] == 0
-    assert tm.epd_case(three, "const", -12e6)[0] > 0
+    assert tm.epd_case(dataclasses.replace(three, t_retime=-1.0), "const", -12e6)[0] > 0
     assert tm.epd_case(dataclasses.replace(loop, lead="ideal"), "const", -12e6)[0] == 0
 
 
-def test_a_ring_writes_the_lead_only_on_its_own_change():
+def test_the_last_write_wins():
     det = tm.Detector(tm.Loop(lead="ab0"))
     det.updates = [(1e-9, "B", 1), (2e-9, "A", 0), (3e-9, "A", 1)]
     det.advance(0.0, 1.5e-9, 9e6, 9e6)
-    assert det.lead == 1                 # B changed 0 -> 1: written
+    assert det.lead == 1                 # B's 1
     det.advance(1.5e-9, 1.0e-9, 9e6, 9e6)
-    assert det.lead == 1                 # A's 0 is no change of A's own: not written
+    assert det.lead == 0                 # A's 0, written later
     det.advance(2.5e-9, 1.0e-9, 9e6, 9e6)
     assert det.lead == 1 and det.last == {"A": 1, "B": 1}
 

@@ -1,7 +1,8 @@
 # Design review findings: fixes and tests
 
-The first review of the plan found DR-1 to DR-13 (the plan's design review). For each: what it
-found, the fix as built, the test or run that covers it, and its latest result with the run that
+The first review of the plan found DR-1 to DR-13 (the plan's design review); the review of the first
+whole-circuit cut found DR-14 to DR-20, the review of the plan for the detector, corners and core
+DR-21 to DR-25, and the rerun at default tolerances DR-26 and DR-27. For each: what it found, the fix as built, the test or run that covers it, and its latest result with the run that
 made it. "Not yet run" and "not built yet" are said plainly. The second review's cases are in
 doc/design_review.rst.
 
@@ -20,3 +21,17 @@ doc/design_review.rst.
 | DR-11 | unchopped currents into cco1 | cco1's rings fed only through the demodulator | noise bench includes the loads and the O1 path; `make mc` offset | noise at O1 13.7 µV (tt), 23.0 µV (ss), 19.1 µV (ff) (schematic, `signoff sim ... noise`); the mismatch offset run is not built yet |
 | DR-12 | chopped-noise estimate counts each sideband twice | 4/(π²k²) per sideband, with the guard's duty | noise post's unit tests (tests/test_noise_post.py) | a white density returns within 1% (w = 1) and √2 higher with the 50% guard; a tone at f_CH ± f folds by 4/π² (pytest, in `make test`) |
 | DR-13 | simulation and CI time | little logic at ring rate, saved nodes only, physics-set time step | wall times printed by the whole-circuit benches | ramp 3043 s at tt and 2903 s at ff_1v89_125 (schematic, `signoff run` in a clean clone, other simulations beside it): over the 30-minute budget |
+| DR-14 | the benches' relaxed tolerances hid the detector's pulses | default tolerances with a 1 ns maximum step in every whole-circuit bench and the epd bench; detector pulses of 1.6 ns and more | epd bench at tt under three settings: default tolerances with a 0.2 ns step (reference), with a 1 ns step, and the first cut's relaxed ones | SETTINGS_RESULT |
+| DR-15 | the detector's pulses under 1 ns | lead written by a 1.6 ns pulse 4.3 ns after its edge (eleven and four delay cells); the event held about 2 ns (Q5 reaches the request through four delay cells) | epd bench: narrowest pulse on each clock net, every corner | EPD_PULSES |
+| DR-16 | taps bunched in pairs (intervals 1 and 6 ns for 3.5) | restorer threshold at the stage's equal-spacing level, stage 0's reset switch under its starving device | cco bench: 30 intervals a cycle over T2/30 (rows tap_spacing_min, tap_spacing_max) | 0.943 to 1.064 at tt, 0.983 to 1.049 at ss_1v71_m40, 0.957 to 1.051 at ff_1v89_125 (schematic, `signoff sim ... cco`, no mismatch); 0.877 to 1.127 over 30 mismatch samples at tt |
+| DR-17 | idle code off mid-scale, slips at zero input | the stale-Q5 cause of DR-21 removed (lead from both rings' taps 0, 5, 10, written in sample order) | epd bench's dither case about 63|64 with the guard; step bench's start-up row; `make startup` | EPD_DITHER; start-up: STARTUP_RESULT; `make startup` not rerun on this detector |
+| DR-18 | the loop model's detector was ideal | model/thinring_model.py carries the lead's taps and rings, its retiming, the window, the Gray count and clamp, the guard and the tap spacing | the model's epd cases and ramp and step beside the transistor figures | model: detector as built tracks 18.75 / 17.75 / 13.0 MHz at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --epd --corner C`); model agreement on the ramp not built yet (pending) |
+| DR-19 | a functional logic bench cannot see races | the detector is accepted on transistors | epd bench at every corner in CI, row epd_slips = 0 | EPD_SLIPS |
+| DR-20 | simulation cost against fidelity | pulses a 1 ns step resolves; only DOUT, CLK, supplies saved | wall times printed by each whole-circuit bench | WALL_RESULT |
+| DR-21 | the lead updated too rarely for the loop's slew | lead from taps 0, 5 and 10 of both rings, each sample written a fixed 4.3 ns later; at tt the fast ring's six edges a cycle bound the update at T_fast/6 | loop model's lead rule and epd cases; epd bench at 1.25 x (gm's O2 bound + pwmdac) in both signs, continuous and gated | model: 1.25 x 17 MHz at tt tracked; transistors: EPD_SLIPS |
+| DR-22 | "same codes" cannot be the settings test | comparison by tolerance: every sample within 1 code, same slips and late clocks, 8-cycle averages within 0.1 code (scripts/compare_runs.py, with tests) | that comparison on the epd bench at tt | SETTINGS_RESULT; the whole circuit's first 16 clocks of the ramp and step under both settings not yet run |
+| DR-23 | the corners closed without the model | the loop model with each corner's measured block numbers (gm, cco2, pwmdac, cco1, summing node) chose gm's O2 bound and pwmdac's current | model step and ramp per corner beside the transistor figures | model (12 uA, 5 uA): ramp 1.52 / 1.49 / 4.08% FS, step 0.16 / 0.24 / 3.70% FS at tt / ss_1v71_m40 / ff_1v89_125; transistors: LOOP_RESULT |
+| DR-24 | the core would be drawn before its stage is final | DR-16's stage fixed and measured at every corner first, then cco2 drawn | cco bench's intervals before the layout; ring_mismatch on the extracted pair | CORE_RESULT |
+| DR-25 | checks that pass for the wrong reason | make mc runs cco1's pair as an input-referred offset; gm's figure labelled a chopped residual; the layout fault is one LVS catches | make mc record; signoff's fault check | make mc at tt, 30 samples (seeds 1 to 30, schematic): cco2 mismatch 2.74% (mean ± 3σ), cco1 offset 0.256% FS (|mean| + 3σ) against 0.25% FS: unmet, gm chopped residual 1.64% FS, DAC INL 0.017 and DNL 0.021 code; layout fault: FAULT_RESULT |
+| DR-26 | the loop slewed too slowly at ss and ff | gm's O2 tail 12 uA (6 uA sinks a side), pwmdac 5 uA | step bench at every corner; gm bench (O2 bound 11.8 uA, 102 uS at tt) | LOOP_RESULT |
+| DR-27 | the transistor loop lagged the ramp | block numbers measured at every corner and carried into the model; loop re-sized from them | ramp at every corner beside the model | LOOP_RESULT |

@@ -243,3 +243,16 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   0.16 / 0.24% FS at tt / ss. At ff_1v89_125 no O2 bound and pwmdac current meets the step
   (best 3.1 to 3.7% FS): f2 falls to about 6.5 MHz and the O1 path's gain to 16 MHz/V there;
   open (signoff/pending).
+
+## A 1 ns time step invents detector slips (epd bench, schematic, tt; DR-14, DR-22)
+- Seen: the epd bench at default tolerances with a 1 ns maximum step gave 27 slips and 14 late
+  clocks on the first three-tap detector, and the first cut's relaxed tolerances 37 and 19, where
+  the same deck and cells with a 0.2 ns step gave 0 slips and 3 late clocks (worst sample 65
+  codes and worst 8-cycle average 63.4 codes apart; `make epd-settings`, scripts/compare_runs.py).
+- Cause: the detector's pulses of about 1 ns and less fall between time points of a 1 ns step.
+- Fix: the epd bench runs at default tolerances with a 0.2 ns step, which cost only 1.2 times the
+  1 ns step there (the rings' edges set the step: 3507 s against 2929 s). The whole-circuit ramp
+  and step benches still run with a 1 ns step, about 2.3 times cheaper than 0.2 ns for the whole
+  circuit and the only setting that fits CI; their figures are therefore not validated by the
+  comparison, and their rows stay in signoff/pending until the detector's pulses are wide enough
+  that a 1 ns step passes it (DR-15, DR-20).

@@ -17,33 +17,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from osc_measure import MeasureError, crossings, frequency, get, read_wrdata  # noqa: E402
+from osc_measure import MeasureError, crossings, frequency, get, read_keyed, read_wrdata  # noqa: E402
 
 N_STAGES = 15
 
 
 def read_window(path):
     """Supply, quiet window (t0, t1) and step window (t2, t3, di) from cco_window.txt."""
-    if not os.path.isfile(path):
-        raise MeasureError('missing bench output %s' % path)
-    vdd = win = step = None
-    for n, line in enumerate(open(path), start=1):
-        p = line.split()
-        if not p:
-            continue
-        try:
-            if p[0] == 'vdd' and len(p) == 2:
-                vdd = float(p[1])
-            elif p[0] == 'window' and len(p) == 3:
-                win = (float(p[1]), float(p[2]))
-            elif p[0] == 'step' and len(p) == 4:
-                step = (float(p[1]), float(p[2]), float(p[3]))
-            else:
-                raise ValueError
-        except ValueError:
-            raise MeasureError('%s line %d: garbled: %r' % (path, n, line.strip()[:60]))
-    if vdd is None or win is None or step is None:
-        raise MeasureError('%s: needs a vdd, a window and a step line' % path)
+    got = read_keyed(path, {'vdd': 1, 'window': 2, 'step': 3})
+    vdd, win, step = got['vdd'][0], got['window'], got['step']
     if not (vdd > 0 and win[1] > win[0] and step[1] > step[0] and step[2] != 0):
         raise MeasureError('%s: implausible values vdd %g, window %s, step %s' % (path, vdd, win, step))
     return vdd, win, step

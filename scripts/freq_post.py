@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from osc_measure import (MeasureError, crossings, frequency, frequency_plan, get,  # noqa: E402
-                         read_wrdata)
+                         read_keyed, read_wrdata)
 
 F_CLK = 16e6
 F_CH = F_CLK / 8
@@ -21,25 +21,8 @@ N = 5                 # cco1 taps
 
 
 def read_window(path):
-    if not os.path.isfile(path):
-        raise MeasureError('missing bench output %s' % path)
-    vdd = win = None
-    for n, line in enumerate(open(path), start=1):
-        p = line.split()
-        if not p:
-            continue
-        try:
-            if p[0] == 'vdd' and len(p) == 2:
-                vdd = float(p[1])
-            elif p[0] == 'window' and len(p) == 3:
-                win = (float(p[1]), float(p[2]))
-            else:
-                raise ValueError
-        except ValueError:
-            raise MeasureError('%s line %d: garbled: %r' % (path, n, line.strip()[:60]))
-    if vdd is None or win is None:
-        raise MeasureError('%s: needs a vdd line and a window line' % path)
-    return vdd, win
+    got = read_keyed(path, {'vdd': 1, 'window': 2})
+    return got['vdd'][0], got['window']
 
 
 def pd_f1(t, pd, thr, t0, t1):

@@ -16,6 +16,35 @@ class MeasureError(Exception):
     """A bench output that is missing, garbled or too short to measure."""
 
 
+def read_keyed(path, fields, repeat=None):
+    """Read a bench's small key file: one 'key value ...' line each, every key of `fields` (a dict
+    of key: number of values) once, the keys of `repeat` (the same) once or more. The first value
+    of a repeated key is its name, the rest numbers. Returns {key: tuple of floats} with a list of
+    (name, floats...) tuples for each repeated key. Raises MeasureError when the file is missing,
+    a line is garbled or a key is missing."""
+    if not os.path.isfile(path):
+        raise MeasureError('missing bench output %s' % path)
+    repeat = repeat or {}
+    got = {key: [] for key in repeat}
+    for n, line in enumerate(open(path), start=1):
+        p = line.split()
+        if not p:
+            continue
+        try:
+            if p[0] in fields and len(p) == fields[p[0]] + 1 and p[0] not in got:
+                got[p[0]] = tuple(float(x) for x in p[1:])
+            elif p[0] in repeat and len(p) == repeat[p[0]] + 1:
+                got[p[0]].append((p[1],) + tuple(float(x) for x in p[2:]))
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError('%s line %d: garbled: %r' % (path, n, line.strip()[:60]))
+    missing = [key for key in fields if key not in got] + [key for key in repeat if not got[key]]
+    if missing:
+        raise MeasureError('%s: no %s line' % (path, ' or '.join(missing)))
+    return got
+
+
 def read_wrdata(path, names=None):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 

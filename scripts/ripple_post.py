@@ -13,32 +13,15 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from osc_measure import (MeasureError, crossings, detrended_pp, get,  # noqa: E402
-                         phase_difference, read_wrdata)
+                         phase_difference, read_keyed, read_wrdata)
 
 CODES_PER_CYCLE = 32
 BLOCKS = 4           # PWM periods per detrend block
 
 
 def read_windows(path):
-    if not os.path.isfile(path):
-        raise MeasureError('missing bench output %s' % path)
-    vdd, wins = None, []
-    for n, line in enumerate(open(path), start=1):
-        p = line.split()
-        if not p:
-            continue
-        try:
-            if p[0] == 'vdd' and len(p) == 2:
-                vdd = float(p[1])
-            elif p[0] == 'window' and len(p) == 4:
-                wins.append((p[1], float(p[2]), float(p[3])))
-            else:
-                raise ValueError
-        except ValueError:
-            raise MeasureError('%s line %d: garbled: %r' % (path, n, line.strip()[:60]))
-    if vdd is None or not wins:
-        raise MeasureError('%s: needs a vdd line and at least one window' % path)
-    return vdd, wins
+    got = read_keyed(path, {'vdd': 1}, repeat={'window': 3})
+    return got['vdd'][0], got['window']
 
 
 def ripple(t, cols, vdd, t0, t1):

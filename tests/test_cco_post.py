@@ -111,7 +111,7 @@ def test_stuck_tap_fails(tmp_path):
 def test_missing_and_garbled_inputs_fail(tmp_path):
     with pytest.raises(om.MeasureError, match='garbled'):
         cco_post.read_window(str(CASES / 'cco_window_garbled.txt'))
-    with pytest.raises(om.MeasureError, match='needs a vdd, a window and a step'):
+    with pytest.raises(om.MeasureError, match='no step line'):
         (tmp_path / 'w.txt').write_text('vdd 1.8\nwindow 0.4e-6 2.4e-6\n')
         cco_post.read_window(str(tmp_path / 'w.txt'))
     write_case(tmp_path, [1.0] * 30)

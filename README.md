@@ -22,8 +22,9 @@ Modulator with Extended-Phase Detection", Leene and Constandinou, ISCAS 2018, Se
           │  registered code XOR CH                               two matched 15-stage rings
           │                                                       TA[14:0], TB[14:0]
           └──────────── [ dsm_logic ] ◄─────────────────────────────────┘
-   XOR taps, lead flip-flops, direction latch, Gray up/down count of folds, 2 ns window,
-   18 sampling flops, DAC lines, DOUT[6:0] on the next edge, chop divider, guard, reset.
+   XOR taps, lead flip-flops on taps 0, 5, 10 of both rings (written a fixed 4 ns later),
+   direction latch, Gray up/down count of folds, 2 ns window, 18 sampling flops, DAC lines,
+   DOUT[6:0] on the next edge, chop divider, guard, reset.
    [ bias ]: IBIAS 5 uA → VBN, VBP, VCMX
 ```
 
@@ -38,69 +39,60 @@ sources from then on (the scripts are not part of the project).
 ## Results
 
 Each figure names its source (schematic: the leaf cells' schematics on transistors, with junction
-areas and estimated wire loads; model: the Python loop model) and the run that made it. Rows not
-met yet stand in signoff/pending with their reasons.
+areas and estimated wire loads; extracted: the drawn cco2; model: the Python loop model) and the
+run that made it. Rows not met yet stand in signoff/pending with their reasons.
 
-| Row | Limit | Figure | Source and run |
-|---|---|---|---|
-| Ramp error, typical (ramp_typ) | ≤ 2% FS | 137.8% FS: unmet, the count slips (see "State of the design") | schematic, `signoff run` in a clean clone (CI check of this state) |
-| Ramp error, every corner (ramp) | ≤ 2% FS | 137.8% FS (tt), 163.8% FS (ff_1v89_125): unmet | schematic, `signoff run` in a clean clone |
-| Step to +90% FS at clock 24 (step) | ≤ 2% FS | 0.43% FS at tt (within 2% from clock 23), 2.72% FS at ff_1v89_125: unmet at ff; ss not measured | schematic, `signoff sim signoff/thinring.toml step --corner C` |
-| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | 2.76% FS (tt), 4.92% FS (ff_1v89_125): unmet; the DR-7 cases after 1 and 5 µs resets: 58.8 and 71.4 code against 63.5 | schematic, same runs; `make startup` |
-| Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.6 (tt), 19.6 (ss_1v71_m40), 25.0 (ff_1v89_125) µV, an estimate from .noise | schematic, `signoff sim signoff/thinring.toml noise --corner C` |
-| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | 2.74% (mean 0.09%, σ 0.88%, 30 samples) on the schematic; the extracted core is not drawn yet | schematic, `signoff sim ... cco --corner tt` (30 samples) |
-| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | 0.359 mW (stretch 0.35 mW: missed by 0.009) | schematic, ramp bench in `signoff run` in a clean clone |
-| Model SNDR, model agreement, logic benches, flow | | not built yet | |
+RESULTS_TABLE
 
-Block figures at tt (schematic, `signoff sim signoff/thinring.toml BENCH --corner tt`):
-gm2 56 µS bounded at ±5.9 µA, gm1 62 µA/V bounded at ±1.13 µA (gm); f1 1.07 MHz, f2 9.04 MHz,
-nearest low-order ratio 5.9% away (freq); code ripple 0.90 code p-p (ripple); blanking window
-2.06 ns, sampling 1.10 ns after CLK (logic_gate; at ss_1v71_m40 1.61 and 0.99 ns). The detector
-logic's Icarus bench: 226 passed, 0 failed (`make test-logic`).
+## The drawn CCO pair
+
+![cco2 layout](doc/cco2_layout.png)
+
+layout/cco2.tcl draws cco2 with Magic's sky130 device generators: each ring a row of 21 slices
+with its stages interleaved (every stage drives a stage two slices away), ring B a copy of ring A
+beside it in the same orientation, every tap leaving on a metal3 wire of the same length, and the
+80 unit current sources in two common-centroid row pairs with a dummy column at each end
+(26,116 µm²). `make core` draws it, runs Magic's DRC (0 errors), netgen LVS against the xschem
+netlist (circuits match uniquely), extracts it with capacitance only and reruns the cco bench;
+`signoff run signoff/cco2.toml` does the same as the sign-off of kind analog, with the layout fault
+`cco2_source_via` (a missing via on the sources' drains, which LVS catches). Extracted, the pair
+runs at 4.77 MHz at tt where the schematic runs at 8.25 MHz: the drawing puts about 8 fF of wire on
+every stage node, where a stage switches about 10 fF (doc/failures.md). Until it is compacted the
+models configuration simulates cco2's schematic (signoff/pending).
 
 ## State of the design
 
-This is the first whole-circuit cut. Every block is on transistors and the loop closes in
-ngspice, but the large-signal start of the ramp and the step is not yet right: the extended-phase
-detector's lead flip-flops follow ring A's tap 0 only, so they lag the phase by up to half a ring
-period, and a phase that moves faster than half a cycle in that time is counted the wrong way
-(doc/failures.md). The transconductor's feed-forward path is now bounded to keep the phase within
-that rate; a lead that follows more tap pairs is the planned fix. The model, the logic's cocotb
-bench and flow, the drawn core and the datasheet are not built yet (signoff/pending).
+STATE_TEXT
 
 Use: hold RST_N low for at least 2 µs after the supply is up (the bias and the parked summing
 nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the code sampled about
-1.1 ns after edge n, which stands for the input averaged over the half period (CLK high) that
+1.5 ns after edge n, which stands for the input averaged over the half period (CLK high) that
 follows edge n.
-
-Simulation cost (DR-13): the step bench took 1155 s of ngspice at tt and at ff_1v89_125 (plan: 15
-minutes); the whole-circuit ramp took 3043 s of ngspice at tt and 2903 s at
-ff_1v89_125 (single-threaded, with up to four other simulations on the 8 cores; the ramp bench's wall_s),
-over the plan's 30 minutes; the logic's 2,300 transistors are most of the 3,000.
 
 ## Set-up and use
 
 On a fresh machine with the EDA tools and the sky130A kit of this project's machine image:
 
-    make typ        # the main job: builds the netlists and the logic, runs the whole modulator
-                    # on transistors at typical, prints the averaged code along the ramp
-    make test       # the tests (pytest over tests/, including the logic's Icarus benches)
+    make typ        # the main job: builds the netlists, the logic and the drawn core, runs the
+                    # whole modulator on transistors at typical, prints the averaged code along the ramp
+    make test       # the tests (pytest over tests/, including the logic's Icarus bench)
 
-Other targets: `make corner C=ss_1v71_m40` (ramp and step at one locked corner), `make mc`
-(fixed-seed mismatch of the blocks), `make ramp-100ohm` (the ramp with 100 Ω input sources, DR-2),
-`make startup` (start-up after 1 µs and 5 µs resets with .ic kicks, DR-7), `make test-logic` (the
-detector logic's Icarus bench).
+Other targets: `make corner C=ss_1v71_m40` (ramp and step at one locked corner), `make epd C=...`
+(the detector on transistors), `make epd-settings` (the simulator-settings comparison of DR-22, about
+two hours), `make core` (draw cco2, DRC, LVS, extraction, the cco bench on the extracted pair), `make
+mc` (30 fixed-seed samples each of cco2's pair, cco1's pair as an input-referred offset, gm as a
+chopped residual and the capacitor DAC's weights), `make overload C=...` (+150% FS for 64 clocks,
+then +50% FS, DR-9; about an hour), `make ramp-100ohm` (DR-2), `make startup` (DR-7 start-up
+cases), `make test-logic` (the detector logic's Icarus bench). `python3 model/thinring_model.py
+--corner C [--epd] [--design]` runs the loop model with a corner's measured block numbers. The
+long targets use benches/long.toml, which CI does not run.
 
 ## Sign-off
 
 The project needs the `signoff` tool (installed on the machine image; `signoff help`).
 `.ci/run` builds everything from source, runs the tests and `signoff run` on each configuration
-in signoff/. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every item
-that failed stands in signoff/pending, which CI prints.
+in signoff/ (signoff/thinring.toml, kind models, for the whole circuit; signoff/cco2.toml, kind
+analog, for the drawn pair). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every item that failed stands in signoff/pending, which CI prints.
 
-The one full `.ci/run` of this state in a clean clone with an empty HOME took 3474 s on 8 cores
-and ended SIGNOFF FAIL, for two causes mended after it: the step bench did not run under
-`signoff run` (the logic cell had no schematic key) and the planted fault no longer reached the
-noise limit after the transconductor's rework (it was replaced). Those mends were checked piece
-by piece (the step deck starting under `signoff run`; the new fault's noise at tt and ss), not by
-a second full run. With the step bench running beside the ramp, CI should take about an hour.
+CI_TEXT

@@ -94,8 +94,8 @@ CORNERS = {
     ),
 }
 
-# Lead schemes: the (ring, tap) pairs whose edges sample the lead, and the retiming in stages
-# (tap intervals of the sampling ring) from a sampling edge to the lead flop.
+# Lead schemes: the (ring, tap) pairs whose edges sample lead, and the retiming in stages
+# (tap intervals of the sampling ring) from a sampling edge to lead's flop.
 LEADS = {
     # ring A's tap 0 only, retimed by TA0 XOR TA1 one stage later (the first cut's logic)
     "a0": ((("A", 0),), 1),

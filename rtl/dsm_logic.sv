@@ -88,7 +88,7 @@ module dsm_logic (
   //   ring A, tap k:  rising TA_k takes TB_k;      falling TA_k takes NOT TB_k
   //   ring B, tap k:  rising TB_k takes NOT TA_k;  falling TB_k takes TA_k
   // At a fold the two edges coincide and a flop may go metastable.  Its value is written into
-  // the lead latch a fixed time later, the same for both rings, so that writes land in the
+  // lead's latch a fixed time later, the same for both rings, so that writes land in the
   // order of their samples and the last write is the newest sample: each ring's edges of taps
   // 0, 5 and 10 toggle its parity p = T0 ^ T5 ^ T10, and p through eleven delay cells (about
   // 4.3 ns at tt, at least 3 ns at every corner: the retiming rule of DR-15) opens a write

@@ -61,7 +61,7 @@ module tb_dsm_logic;
   // ------------------------------------------------------------------ rings
   localparam real F0  = 9.0e6;                // Hz, cco2 at tt
   localparam real DT0 = 1.0e9 / (30.0 * F0);  // ns, one stage
-  localparam real T_RETIME = 11.0 * 0.40;     // ns: the lead's write after a tap edge (11 delay cells)
+  localparam real T_RETIME = 11.0 * 0.40;     // ns: lead's write after a tap edge (11 delay cells)
   localparam real T_SETTLE = 17.0 * DT0 + 4.0; // half a ring period, two stages, window, margin
   integer eA = 0, eB = 0;
   real    tA_last = 0.0, tB_last = 0.0;

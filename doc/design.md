@@ -42,7 +42,7 @@ include it.
 lead = 1 when ring B leads ring A (phase difference of cco2 modulo one cycle in (0.5, 1)). It is
 taken at the edges of taps 0, 5 and 10 of both rings (six edges a ring a cycle, five stages
 apart): ring A's rising tap k takes TB_k, its falling tap k NOT TB_k; ring B's rising tap k takes
-NOT TA_k, its falling tap k TA_k. Each sample is written into the lead latch a fixed eleven delay
+NOT TA_k, its falling tap k TA_k. Each sample is written into lead's latch a fixed eleven delay
 cells after its edge (about 4.3 ns at tt, at least 3 ns at every corner), the same for both
 rings, so that writes land in the order of their samples and the newest wins; the faster ring's
 edges bound the update interval at T_fast/6 (DR-21). The count's event lasts about 2 ns (Q5

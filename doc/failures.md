@@ -209,20 +209,20 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   1.58 MHz per uA; with about 2.5 fF a node (a compact core) inverters L=0.42 give 8.17 MHz,
   1.07 MHz per uA, taps 0.944 to 1.081. Stage 0's extra wire (its reset pfet's drain) must go.
 
-## The lead retimed by the sampling ring's own stages (detector, loop model and epd bench, tt)
+## Lead retimed by the sampling ring's own stages (detector, loop model and epd bench, tt)
 - Seen: the first lead from taps 0, 5 and 10 of both rings wrote each sample two stages of its
   own ring after the edge, and a ring wrote only when its own value changed. The epd bench on
   that logic (schematic, tt, default tolerances with a 1 ns step) gave 27 slips: one 32-code slip
   after a full-slew peak, 16 in the dither about 63|64. The loop model with the same timing
   tracked only 9.75 / 9.25 / 6.75 MHz of frequency difference at tt / ss_1v71_m40 / ff_1v89_125.
 - Cause: at full slew the slow ring's stages are long (17 to 67 ns), so its sample landed after a
-  fresher one of the fast ring; when it was a change for the slow ring it overwrote the lead, and
+  fresher one of the fast ring; when it was a change for the slow ring it overwrote lead, and
   the fast ring, whose own value had not changed, did not write it back until the next fold.
 - Fix: every sample is written a fixed eleven delay cells after its edge (about 4.3 ns at tt, at
   least 3 ns at every corner), the same for both rings, so writes land in the order of their
   samples and the last write wins (loop model: 18.75 / 17.75 / 13.0 MHz tracked).
 
-## The lead latch raced in the zero-delay logic bench (Icarus, make test-logic)
+## Lead's latch raced in the zero-delay logic bench (Icarus, make test-logic)
 - Seen: the Icarus bench ran out of memory at the first release of reset.
 - Cause: both rings start together, so both rings' write pulses began and ended at the same
   instant with unlike values (a sample at a fold); a set-reset latch released from set and reset

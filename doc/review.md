@@ -25,10 +25,10 @@ doc/design_review.rst.
 | DR-15 | the detector's pulses under 1 ns | lead written by a 1.6 ns pulse 4.3 ns after its edge (eleven and four delay cells); the event held about 2 ns (Q5 reaches the request through four delay cells) | epd bench: narrowest pulse on each clock net, every corner | narrowest: lead write pulse 1.33 / 0.91 ns, event 0.11 / 0.29 ns (a pulse cut by the window's opening), sampling clock's low pulse 1.07 / 0.81 ns at tt / ss_1v71_m40 (schematic, epd bench in the CI check): DR-15's 1.5 ns is not met on the event and at ss |
 | DR-16 | taps bunched in pairs (intervals 1 and 6 ns for 3.5) | restorer threshold at the stage's equal-spacing level, stage 0's reset switch under its starving device | cco bench: 30 intervals a cycle over T2/30 (rows tap_spacing_min, tap_spacing_max) | 0.943 to 1.064 at tt, 0.983 to 1.049 at ss_1v71_m40, 0.957 to 1.051 at ff_1v89_125 (schematic, `signoff sim ... cco`, no mismatch); 0.877 to 1.127 over 30 mismatch samples at tt |
 | DR-17 | idle code off mid-scale, slips at zero input | the stale-Q5 cause of DR-21 removed (lead from both rings' taps 0, 5, 10, written in sample order) | epd bench's dither case about 63|64 with the guard; step bench's start-up row; `make startup` | dither about 63|64 with the guard: 0 slips, 0 late clocks, 1.74 / 2.36 code p-p at tt / ss_1v71_m40 for ±2 codes applied (no dead zone) (schematic, epd bench in the CI check); start-up: 11.2 / 0.20 / 3.15% FS at tt / ss_1v71_m40 / ff_1v89_125 (step bench in the CI check, 1 ns step, not validated): single-sample spikes at tt, an offset of about 2 codes at ff; `make startup` not rerun on this detector |
-| DR-18 | the loop model's detector was ideal | model/thinring_model.py carries the lead's taps and rings, its retiming, the window, the Gray count and clamp, the guard and the tap spacing | the model's epd cases and ramp and step beside the transistor figures | model: detector as built tracks 18.75 / 17.75 / 13.0 MHz at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --epd --corner C`); model agreement on the ramp not built yet (pending) |
+| DR-18 | the loop model's detector was ideal | model/thinring_model.py carries lead's taps and rings, its retiming, the window, the Gray count and clamp, the guard and the tap spacing | the model's epd cases and ramp and step beside the transistor figures | model: detector as built tracks 18.75 / 17.75 / 13.0 MHz at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --epd --corner C`); model agreement on the ramp not built yet (pending) |
 | DR-19 | a functional logic bench cannot see races | the detector is accepted on transistors | epd bench at every corner in CI, row epd_slips = 0 | 0 slips at tt (17.45 MHz applied, 13 late clocks) and ss_1v71_m40 (14.6 MHz, 10), 9 at ff_1v89_125 (15.8 MHz, 8 in the continuous case) (schematic, epd bench in the clean-clone CI check, 0.2 ns step) |
 | DR-20 | simulation cost against fidelity | pulses a 1 ns step resolves; only DOUT, CLK, supplies saved | wall times printed by each whole-circuit bench | epd bench 3769 / 3931 s at tt / ss_1v71_m40 (0.2 ns step); step bench 3393 / 3830 / 2747 s at tt / ss_1v71_m40 / ff_1v89_125 (1 ns step); the ramp needs about 2.5 hours a corner by the step's rate and is stopped in CI (CI check in a clean clone, 8 cores) |
-| DR-21 | the lead updated too rarely for the loop's slew | lead from taps 0, 5 and 10 of both rings, each sample written a fixed 4.3 ns later; at tt the fast ring's six edges a cycle bound the update at T_fast/6 | loop model's lead rule and epd cases; epd bench at 1.25 x (gm's O2 bound + pwmdac) in both signs, continuous and gated | model: 18.75 / 17.75 / 13.0 MHz tracked at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --corner C --epd`), so ff's 15.8 MHz was expected to slip; transistors: 0 / 0 / 9 slips (epd bench, CI check) |
+| DR-21 | lead updated too rarely for the loop's slew | lead from taps 0, 5 and 10 of both rings, each sample written a fixed 4.3 ns later; at tt the fast ring's six edges a cycle bound the update at T_fast/6 | loop model's lead rule and epd cases; epd bench at 1.25 x (gm's O2 bound + pwmdac) in both signs, continuous and gated | model: 18.75 / 17.75 / 13.0 MHz tracked at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --corner C --epd`), so ff's 15.8 MHz was expected to slip; transistors: 0 / 0 / 9 slips (epd bench, CI check) |
 | DR-22 | "same codes" cannot be the settings test | comparison by tolerance: every sample within 1 code, same slips and late clocks, 8-cycle averages within 0.1 code (scripts/compare_runs.py, with tests) | that comparison on the epd bench at tt | epd bench at tt on the first three-tap detector (make epd-settings): against default tolerances with a 0.2 ns step (0 slips, 3 late clocks, 3507 s), a 1 ns step gave 27 slips and 14 late clocks (worst sample 65 codes and worst 8-cycle average 63.4 codes apart, 2929 s) and the relaxed settings 37 and 19 (2094 s): both rejected; the epd bench runs at 0.2 ns, the whole-circuit benches at 1 ns, not validated (schematic); the whole circuit's first 16 clocks of the ramp and step under both settings not yet run |
 | DR-23 | the corners closed without the model | the loop model with each corner's measured block numbers (gm, cco2, pwmdac, cco1, summing node) chose gm's O2 bound and pwmdac's current | model step and ramp per corner beside the transistor figures | model (12 uA, 5 uA): ramp 1.52 / 1.49 / 4.08% FS, step 0.16 / 0.24 / 3.70% FS at tt / ss_1v71_m40 / ff_1v89_125; transistors: step 14.6 / 9.6 / 3.78% FS at tt / ss_1v71_m40 / ff_1v89_125 (schematic, step bench in the CI check, 1 ns step, not validated); the ramp is not measured (too costly for CI) |
 | DR-24 | the core would be drawn before its stage is final | DR-16's stage fixed and measured at every corner first, then cco2 drawn | cco bench's intervals before the layout; ring_mismatch on the extracted pair | stage final first (DR-16 row above); drawn pair DRC 0 errors, LVS match, extracted f2 4.77 MHz against 8.25 on the schematic, ring_mismatch 3.02% extracted (30 samples, tt): the drawing's wire on the stage nodes halves f2 (doc/failures.md) |

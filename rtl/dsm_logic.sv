@@ -91,8 +91,9 @@ module dsm_logic (
   // lead's latch a fixed time later, the same for both rings, so that writes land in the
   // order of their samples and the last write is the newest sample: each ring's edges of taps
   // 0, 5 and 10 toggle its parity p = T0 ^ T5 ^ T10, and p through eleven delay cells (about
-  // 4.3 ns at tt, at least 3 ns at every corner: the retiming rule of DR-15) opens a write
-  // pulse that four more cells close (about 1.6 ns).  A retiming that follows the sampling
+  // 4.3 ns at tt; the cells run faster at the other corners, so about 2.4 ns at ss_1v71_m40 and
+  // ff_1v89_125, short of the 3 ns of DR-15's retiming rule) opens a write pulse that four more
+  // cells close (1.33 ns at tt, 0.91 ns at ss_1v71_m40 on the epd bench).  A retiming that follows the sampling
   // ring's own stages instead lets a slow ring's old sample land after a fresh one of the fast
   // ring (loop model: slips from 6.75 MHz at ff_1v89_125; doc/failures.md).
   logic [2:0] mra, mfa, ma3, mrb, mfb, mb3;
@@ -113,7 +114,7 @@ module dsm_logic (
   // Which of taps 0, 5, 10 moved last: the six edges run TA0 up, TA5 down, TA10 up, TA0 down,
   // TA5 up, TA10 down, so after an edge of tap 0 TA0 == TA5, of tap 5 TA5 == TA10, of tap 10
   // TA10 == TA0 (exactly one pair is equal at any time).  The choice holds until the next edge,
-  // five stages later (at least 11 ns at the fastest ring), after the write pulse has ended.
+  // five stages later (about 7.6 ns at a 22 MHz ring), after the write pulse has ended.
   logic ma, mb, pa, pb, wa, wb, set_a, rst_a, set_b, rst_b, lead, lead_n, rst_l;
   assign ma = (TA[0] ~^ TA[5]) ? ma3[0] : ((TA[5] ~^ TA[10]) ? ma3[1] : ma3[2]);
   assign mb = (TB[0] ~^ TB[5]) ? mb3[0] : ((TB[5] ~^ TB[10]) ? mb3[1] : mb3[2]);
@@ -147,8 +148,8 @@ module dsm_logic (
   // ---------------------------------------------------------------- request and count
   // REQ = lead XOR Q5 is a level; an event is REQ outside the window, and its rising edge
   // clocks the count.  The count's new Q5 clears REQ through four delay cells (about 1.6 ns at
-  // tt), so the event lasts about 2 ns: at least three times a flop's minimum clock pulse at
-  // ss_1v71_m40 (DR-15).  A request met by the window is held until it closes (deferred, never
+  // tt), so an event lasts about 2 ns (DR-15), except one that the window's opening cuts short
+  // (0.11 ns at tt on the epd bench: the Gray count then takes it or not, never half).  A request met by the window is held until it closes (deferred, never
   // dropped); served, it is gone (never doubled).  Reset: m = 8 (n = 4, Gray 1100), lead = 0,
   // e = 0.  Q5 is the parity of the Gray count.  REQ and the event gate are kit cells, so that
   // no synthesis can fold them into a two-level form with a hazard; a single input changes at

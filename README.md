@@ -85,7 +85,7 @@ The second whole-circuit cut. What changed from the first (doc/failures.md has e
 
 - The extended-phase detector's lead is taken at the edges of taps 0, 5 and 10 of both rings and
   written into a latch a fixed eleven delay cells (about 4.3 ns at tt) after each edge, the same
-  for both rings, so that the newest sample wins; the count's event lasts about 2 ns; the
+  for both rings, so that the newest sample wins; the count's event lasts about 2 ns unless the window's opening cuts it; the
   sampling edge moved to about 1.5 ns (1.24 ns at ss_1v71_m40, DR-10). The loop model with the
   detector's timing tracks 18.75 / 17.75 / 13.0 MHz of ring difference at tt / ss_1v71_m40 /
   ff_1v89_125 with this lead, against 5.5 / 5.25 / 3.75 MHz for the first cut's.

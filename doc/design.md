@@ -43,10 +43,10 @@ lead = 1 when ring B leads ring A (phase difference of cco2 modulo one cycle in 
 taken at the edges of taps 0, 5 and 10 of both rings (six edges a ring a cycle, five stages
 apart): ring A's rising tap k takes TB_k, its falling tap k NOT TB_k; ring B's rising tap k takes
 NOT TA_k, its falling tap k TA_k. Each sample is written into lead's latch a fixed eleven delay
-cells after its edge (about 4.3 ns at tt, at least 3 ns at every corner), the same for both
+cells after its edge (about 4.3 ns at tt, about 2.4 ns at ss_1v71_m40 and ff_1v89_125), the same for both
 rings, so that writes land in the order of their samples and the newest wins; the faster ring's
 edges bound the update interval at T_fast/6 (DR-21). The count's event lasts about 2 ns (Q5
-reaches the request through four delay cells, DR-15). cnt = {Q7,Q6,Q5},
+reaches the request through four delay cells, DR-15), except one cut short by the window's opening. cnt = {Q7,Q6,Q5},
 Q5 = lead except while a request is in flight. U_k = Φ_k XOR Q5, code = 16·cnt + ΣU: 0..127,
 mid-scale 63.5 at zero phase difference (cnt 3|4). DAC lines: DP[14:0] = U (one unit each),
 DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.

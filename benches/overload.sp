@@ -19,10 +19,11 @@ Vinp inp_src 0 PWL(0 {vcm} {tover} {vcm} {tover+1n} {vcm+0.75*vfs} {tback} {vcm+
 Vinn inn_src 0 PWL(0 {vcm} {tover} {vcm} {tover+1n} {vcm-0.75*vfs} {tback} {vcm-0.75*vfs} {tback+1n} {vcm-0.25*vfs})
 Rinp inp_src INP 1k
 Rinn inn_src INN 1k
-* Simulator settings: default tolerances (the detector's sub-ns pulses, DR-14), KLU, 1 ns maximum step.
+* Simulator settings: default tolerances with a 0.2 ns maximum step (the settings comparison's
+* reference, DR-14 and DR-22), KLU.
 .option klu
 .save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
-.tran 0.5n {tstop} 0 1n
+.tran 0.5n {tstop} 0 0.2n
 .control
 run
 linearize v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)

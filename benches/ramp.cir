@@ -16,12 +16,14 @@ Vinp inp_src 0 PWL(0 {vcm-0.45*vfs} {t32} {vcm-0.45*vfs} {t160} {vcm+0.45*vfs})
 Vinn inn_src 0 PWL(0 {vcm+0.45*vfs} {t32} {vcm+0.45*vfs} {t160} {vcm-0.45*vfs})
 Rinp inp_src INP {rsrc}
 Rinn inn_src INN {rsrc}
-* Simulator settings: default tolerances with a 1 ns maximum step, bypass and KLU. The relaxed
-* tolerances of the first cut (reltol 3e-3, trtol 10) lost the detector's pulses (DR-14); the
-* comparison of settings against default tolerances with a 0.2 ns step is in the review table.
+* Simulator settings: default tolerances with a 0.2 ns maximum step (the reference of the settings
+* comparison, DR-14 and DR-22), bypass and KLU. A 1 ns step lost or invented detector pulses here:
+* the step at tt read 14.6% FS with a fold error at clock 2 after the step, where 0.2 ns reads
+* 1.14% FS (zero-input and step decks at tt, doc/failures.md); 0.2 ns costs about 1.1 to 1.3
+* times the 1 ns run's wall time on the whole circuit, since the rings' edges set the step.
 .option bypass=1 klu
 .save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
-.tran 0.5n {tstop} 0 1n
+.tran 0.5n {tstop} 0 0.2n
 .control
 run
 linearize v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)

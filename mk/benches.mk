@@ -6,10 +6,11 @@ SIGNOFF_CONFIG := signoff/thinring.toml
 typ: all
 	$(PY) scripts/ramp_bench.py --local --table
 
-# The ramp and the step at one corner of the locked table, through signoff's corner set-up.
+# The ramp and the step at one corner of the locked table, through signoff's corner set-up (the
+# ramp whole, from the long benches' configuration: about 2.7 hours a corner).
 corner: all
-	signoff sim $(SIGNOFF_CONFIG) ramp --corner $(C)
-	signoff sim $(SIGNOFF_CONFIG) step --corner $(C)
+	signoff sim benches/long.toml ramp_long --corner $(C) --out build/corner/$(C)/ramp
+	signoff sim $(SIGNOFF_CONFIG) step --corner $(C) --out build/corner/$(C)/step
 
 # DR-2: the ramp once more with 100 Ohm input sources instead of 1 kOhm, at typical.
 ramp-100ohm: all

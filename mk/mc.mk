@@ -23,3 +23,9 @@ mc: all
 
 overload: all
 	signoff sim $(MC_CONFIG) overload --corner $(C) -j 1 --out build/overload/$(C)
+
+# The O1 and O2 paths' gains per code of error with the guard running (benches/guard_gain.sp):
+# about 15 minutes a corner.
+.PHONY: guard-gain
+guard-gain: all
+	signoff sim $(MC_CONFIG) guard_gain --corner $(C) -j 1 --out build/guard_gain/$(C)

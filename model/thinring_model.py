@@ -9,7 +9,11 @@ while CLK is low, so neither the transconductor nor pwmdac moves a ring then):
                        + FP · (2·duty(phi1) - 1)]          pwmdac steered by cco1's XOR taps
     dthA/dt     = f2 + df/2,   dthB/dt = f2 - df/2         cco2's two rings, df = fA - fB
 with G = gm·K (Hz/V), F = I_bound·K (Hz), FP = I_pwm·K2, K the ring's MHz per uA of difference
-current. The phase difference Delta = thA - thB counts 32 codes a cycle (mid-scale 63.5 at 0).
+current. Each ring pair's input node (its diode and mirror gates) passes the drive u on with a lag,
+    ds/dt = (u - s)/tau   while CLK is high,   ds/dt = -s/tau_short   while the guard shorts it,
+and s, not u, moves the phases (tau = 0: s = u). The guard_gain deck at tt gives shares of the
+drive that fit tau1 about 95 ns (cco1) and tau2 about 14 ns (cco2); they are not in CORNERS (one
+corner measured): pass --tau1 and --tau2 (seconds). The phase difference Delta = thA - thB counts 32 codes a cycle (mid-scale 63.5 at 0).
 
 Detector, as the logic builds it (block contracts, "The code"; rtl/dsm_logic.sv):
     tap edges     tap k of a ring switches when its phase passes p_k or p_k + 1/2 (p from the 30
@@ -130,6 +134,10 @@ class Loop:
     guard: bool = True      # the guard gates gm and pwmdac (both drive the shorted O nodes)
     phi1_0: float = 0.25    # cco1 released a quarter cycle apart (DR-7)
     dt: float = 0.1e-9      # s: integration step
+    tau1: float = 0.0       # s: cco1's input node (diode and mirror gates): ring current lags the O1 current
+    tau2: float = 0.0       # s: cco2's input node, the same for the O2 and pwmdac currents
+    tau_short: float = 5e-9  # s: the guard's short (R_on against the node capacitance)
+    guard_resets: bool = True  # the guard shorts the input nodes themselves, so their charge is lost
     intervals: tuple = ()   # 30 tap-edge intervals of a cycle (any unit), from TA0's rising edge
 
 
@@ -277,6 +285,17 @@ def _bad_lead(name):
     raise KeyError(f"unknown lead scheme {name!r}; known: {', '.join(LEADS)}")
 
 
+def _lag(s, u, tau, w, loop):
+    """One step of a ring's input node: ds/dt = (u - s)/tau while the guard is open; while it is
+    shut (w = 0) the short pulls s to 0 in tau_short when it shorts the node itself
+    (guard_resets), else the node lets its charge out through the diode (u = 0, same tau)."""
+    if tau <= 0:
+        return u
+    if w == 0.0 and loop.guard_resets:
+        return s * math.exp(-loop.dt / loop.tau_short) if loop.tau_short > 0 else 0.0
+    return u + (s - u) * math.exp(-loop.dt / tau)
+
+
 def simulate(loop, x, clocks, df_open=None, record=None):
     """Codes sampled at each rising CLK edge (edge n at n·T, reset released at edge 0).
 
@@ -289,6 +308,7 @@ def simulate(loop, x, clocks, df_open=None, record=None):
     steps = int(round(T / loop.dt))
     k_s, k_d = int(round(loop.t_s / loop.dt)), int(round(loop.t_d / loop.dt))
     phi1, y, pending = loop.phi1_0, 0.0, None
+    s1 = s2 = 0.0                        # the rings' difference drive after their input nodes (Hz)
     codes, phi1_seen = [], [phi1]
     m_err, raw, deltas = [], [], []
     for n in range(clocks):
@@ -307,9 +327,13 @@ def simulate(loop, x, clocks, df_open=None, record=None):
                 df = df_open(t, high, det.delta())
             else:
                 v = loop.a_vx * (x(t) - y)
-                phi1 += w * loop.F1 * math.tanh(loop.G1 * v / loop.F1) * loop.dt
-                df = w * (loop.F2 * math.tanh(loop.G2 * v / loop.F2)
+                u1 = w * loop.F1 * math.tanh(loop.G1 * v / loop.F1)
+                u2 = w * (loop.F2 * math.tanh(loop.G2 * v / loop.F2)
                           + loop.FP * (2 * xor_duty(phi1) - 1))
+                s1 = _lag(s1, u1, loop.tau1, w, loop)
+                s2 = _lag(s2, u2, loop.tau2, w, loop)
+                phi1 += s1 * loop.dt
+                df = s2
             det.advance(t, loop.dt, loop.f2 + df / 2, loop.f2 - df / 2)
             phi1_seen.append(phi1)
             if record is not None:

@@ -121,3 +121,36 @@ def test_corner_table_is_complete_and_errors_are_clear():
         assert loop.F2 > 0 and loop.FP > 0 and 0.2 < loop.a_vx < 0.6 and 5e6 < loop.f2 < 15e6
     with pytest.raises(KeyError, match="unknown lead"):
         tm.Detector(tm.Loop(lead="c7"))
+
+
+def _share(tau, resets, tau_short=5e-9):
+    """Average ring drive over a period, per unit of drive while CLK is high, in steady state."""
+    loop = tm.Loop(tau1=tau, tau_short=tau_short, guard_resets=resets)
+    n = int(round(tm.T / loop.dt))
+    s, acc = 0.0, 0.0
+    for period in range(40):
+        for k in range(n):
+            w = 1.0 if k < n // 2 else 0.0
+            s = tm._lag(s, w, tau, w, loop)
+            if period >= 20:
+                acc += s * loop.dt
+    return acc / (20 * tm.T) / 0.5
+
+
+def test_input_node_lag_known_answers():
+    # no lag: the drive passes at once, and nothing while the guard is shut
+    loop = tm.Loop()
+    assert tm._lag(0.3, 1.0, 0.0, 1.0, loop) == 1.0
+    assert tm._lag(0.3, 0.0, 0.0, 0.0, loop) == 0.0
+    # a node that keeps its charge passes all of it, whatever its time constant
+    assert _share(100e-9, resets=False) == pytest.approx(1.0, abs=0.01)
+    # shorted by the guard every period: from 0 each time, 1 - (tau/Th)(1 - exp(-Th/tau)) while
+    # open, plus what is left at the short, let out in tau_short (Th = 31.25 ns)
+    th = tm.T / 2
+    for tau in (20e-9, 100e-9):
+        left = 1 - np.exp(-th / tau)
+        want = 1 - tau / th * left + left * 5e-9 / th
+        assert _share(tau, resets=True) == pytest.approx(want, rel=0.03)
+    # 100 ns passes about a fifth, 20 ns about 0.6 (a factor of 2 or a swapped sign fails)
+    assert 0.15 < _share(100e-9, resets=True) < 0.25
+    assert 0.55 < _share(20e-9, resets=True) < 0.7

@@ -252,7 +252,52 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - Cause: the detector's pulses of about 1 ns and less fall between time points of a 1 ns step.
 - Fix: the epd bench runs at default tolerances with a 0.2 ns step, which cost only 1.2 times the
   1 ns step there (the rings' edges set the step: 3507 s against 2929 s). The whole-circuit ramp
-  and step benches still run with a 1 ns step, about 2.3 times cheaper than 0.2 ns for the whole
-  circuit and the only setting that fits CI; their figures are therefore not validated by the
-  comparison, and their rows stay in signoff/pending until the detector's pulses are wide enough
-  that a 1 ns step passes it (DR-15, DR-20).
+  and step benches at first kept a 1 ns step, thought to be about 2.3 times cheaper there; measured
+  later it is 1.1 to 1.3 times, and they too now run at 0.2 ns (below).
+
+## A 1 ns step invented the fold error of the whole-circuit step (schematic, tt; DR-14, DR-22)
+- Seen: the step bench at tt with a 1 ns maximum step read 14.6% FS at clock 24 after the step
+  (121 then 0 two clocks after the step, and single samples of 95, 108 and 21 at zero input in
+  the CI check's run); the same deck and cells with a 0.2 ns step read 1.14% FS, settled at clock
+  16, no spike (run build/zi/step02, 3691 s, against 3393 s for the 1 ns run).
+- Cause, shown on a 61-clock zero-input deck with the detector's nodes saved (lead, req, ev, wa,
+  wb, g, sclk): at 1 ns the write pulses read 1.0 ns where 0.2 ns gives 1.33 ns, and the run made
+  13 count events against 2, events the 0.2 ns run does not have (codes at zero input alike
+  within 1 code; 1571 s against 2047 s). Even moving the first time point (the .tran step 0.05
+  against 0.5 ns) removed the spikes: the 1 ns figures follow the time points, not the circuit.
+- Fix: the whole-circuit benches (step, ramp, overload) run at default tolerances with a 0.2 ns
+  step, the settings comparison's reference, which costs 1.1 to 1.3 times the 1 ns step there.
+  The ramp still needs about 2.7 hours a corner (166 running clocks at about 55 s each at tt),
+  more than CI allows: its rows stay pending.
+
+## The guard's short throws away the rings' input-node charge (schematic, tt; DR-26)
+- Seen: the loop slews and nulls more slowly on transistors than the loop model predicts from the
+  blocks' static gains. The guard_gain deck (benches/guard_gain.sp, `make guard-gain C=tt`;
+  front end, gm, cco1 and cco2 on transistors, the DAC held at codes 61 and 66, guard and chop
+  running) gives 18.7 kHz of cco1 difference a code of error and 176 kHz of cco2's, against
+  96 and 252 kHz from the gm bench's static gains, the rings' MHz per uA and the guard's half duty:
+  the O1 path passes 0.195 of its drive, the O2 path 0.70.
+- Cause (waveform of O1P - O1N over one period, code 61): while CLK is high the node difference
+  ramps from 1.2 to 20 mV in 30 ns under gm's 0.94 uA (about 3 pF a node: the diode, the five
+  starving gates and the PMOS mirror, all long for matching), and the guard's short dumps it at
+  the falling edge (-5.2 uA through the short). The ring current follows its input node with
+  tau = C/g, about 95 ns for cco1 and 14 ns for cco2 (the loop model's input-node lag fitted to
+  the shares above), so most of what gm gives in a period never reaches the rings. cco1's own
+  offset is -0.007 code on the same deck.
+- Loop model with these lags (tau1 95 to 100 ns, tau2 15 ns, the node shorted every period):
+  step 1.54 / 2.72 / 1.54% FS at tt / ss_1v71_m40 / ff_1v89_125 (0.16 / 0.24 / 3.70 without them).
+- Next (not built): keep the short off the input nodes. For example a common-gate input at each
+  ring pair's port, so that the guard's short zeroes the difference current at a low-impedance
+  node while the diode behind keeps its charge and passes all of it on (the model's
+  charge-keeping case: 0.24 / 0.16 / 4.69% FS). Faster nodes at the same matching are not
+  available: tau grows as C times the overdrive over the current, and the mismatch falls only
+  with the same area and overdrive.
+
+## The code sits 1.5 codes below mid-scale at zero input (schematic, tt) — open
+- Seen: after reset at zero input the code settles to 61 to 63, 62.0 on average over clocks 16 to
+  31 (mid-scale 63.5), at both a 1 ns and a 0.2 ns step: start-up 2.17% FS at clock 24 (row: 2).
+- Not the front end or cco1: held open loop at codes 63 and 64 the demodulated VX is +2.49 and
+  -2.49 mV, and at 61 and 66 cco1's ring difference is +47.0 and -46.7 kHz (offset -0.007 code,
+  guard_gain deck); nor the loop model, whose idle code averages 63.5 with and without the input
+  nodes' lag. Still to look at: the DAC lines switching about 3 ns into the integrating half
+  period, and the two rings of cco2 pulling each other through the guard's short of O2P and O2N.

@@ -204,8 +204,10 @@ Cl_dout0 dout0 0 8f
 
 * Simulator settings: default tolerances and a 0.2 ns maximum step (DR-14, DR-22). A 1 ns step
 * failed the comparison (make epd-settings, tt: 27 slips and 14 late clocks where the 0.2 ns run
-* has 0 and 3) for 20% less time; KLU and bypass change no tolerance.
-.option klu bypass=1
+* has 0 and 3) for 20% less time. No device bypass (bypass=0): with `.option bypass=1`
+* a count flop ignored its clock on a short run of the continuous case at ff_1v89_125 (its master
+* node fell to -0.13 V with its data steady), which bypass=0 does not do (doc/failures.md).
+.option klu bypass=0
 .tran 0.1n {tstop} 0 0.2n
 
 .control

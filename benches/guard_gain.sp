@@ -112,7 +112,7 @@ Btb1 tb1 0 V = v(xcco1.tB[0])
 Cta1 ta1 0 1f
 Ctb1 tb1 0 1f
 
-.option klu
+.option klu bypass=0
 .save v(ta1) v(tb1) v(TA0) v(TB0) v(VXP) v(VXN) v(O1P) v(O1N) v(O2P) v(O2N) v(CH) v(GUARD)
 .tran 0.1n {tstop} 0 0.2n
 .control

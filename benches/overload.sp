@@ -20,8 +20,8 @@ Vinn inn_src 0 PWL(0 {vcm} {tover} {vcm} {tover+1n} {vcm-0.75*vfs} {tback} {vcm-
 Rinp inp_src INP 1k
 Rinn inn_src INN 1k
 * Simulator settings: default tolerances with a 0.2 ns maximum step (the settings comparison's
-* reference, DR-14 and DR-22), KLU.
-.option klu
+* reference, DR-14 and DR-22), KLU, no device bypass (bypass=1 let a count flop ignore its clock).
+.option klu bypass=0
 .save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
 .tran 0.5n {tstop} 0 0.2n
 .control

@@ -17,11 +17,13 @@ Vinn inn_src 0 PWL(0 {vcm+0.45*vfs} {t32} {vcm+0.45*vfs} {t160} {vcm-0.45*vfs})
 Rinp inp_src INP {rsrc}
 Rinn inn_src INN {rsrc}
 * Simulator settings: default tolerances with a 0.2 ns maximum step (the reference of the settings
-* comparison, DR-14 and DR-22), bypass and KLU. A 1 ns step lost or invented detector pulses here:
+* comparison, DR-14 and DR-22) and KLU, no device bypass (bypass=0; with bypass=1 a
+* count flop ignored its clock on the epd bench at ff_1v89_125). A 1 ns step lost or invented
+* detector pulses here:
 * the step at tt read 14.6% FS with a fold error at clock 2 after the step, where 0.2 ns reads
 * 1.14% FS (zero-input and step decks at tt, doc/failures.md); 0.2 ns costs about 1.1 to 1.3
 * times the 1 ns run's wall time on the whole circuit, since the rings' edges set the step.
-.option bypass=1 klu
+.option klu bypass=0
 .save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
 .tran 0.5n {tstop} 0 0.2n
 .control

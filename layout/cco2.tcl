@@ -3,22 +3,26 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cco2.tcl
 # Writes build/core/cco2.mag (with its device cells) and build/core/cco2.gds.
 #
-# Floorplan (um, origin at the top of ring A's first slice):
-#   - each ring is a row of 21 slices, 8 um apart: 3 mirror slices (the O2x diode, the pfet
-#     mirror of the starving bias), the 15 stages in interleaved order (0 14 1 13 ... 7, so that
-#     every stage drives a stage two slices away and no wire runs back from stage 14 to stage 0),
-#     3 more mirror slices;
-#   - a stage slice is one column: starving pfet, tap pfet, restorer pfet, inverter pfet, a middle
-#     channel with the stage-to-stage wires, inverter nfet, restorer nfet, tap nfet, starving nfet
-#     (stage 0 adds its reset pfet on top and its series reset nfet at the bottom);
-#   - wiring: device metal1, horizontal metal2 stubs, one vertical metal3 line per net in each
-#     slice at a fixed offset; supplies and bias lines in metal2 channels above and below the row;
-#   - ring B is ring A's copy to its right, in the same row and orientation, so both rings see
-#     the same wiring; every tap leaves its slice straight down on a metal3 wire of one length;
-#   - the 80 unit current sources (W=2 L=4) of both rings sit left of the rings as two row
-#     pairs, interleaved A B B A ... in the first and B A A B ... in the second (common centroid
-#     in x and y), with a dummy column at each end of each row pair; metal3 risers between the
-#     sources and the rings carry VDD, VSS, O2P, O2N and VBP, and hold their port labels.
+# Floorplan (um, origin at the top of ring A's slices; x grows to the right):
+#   - each ring is a row of 15 stage slices 4.2 um apart, in the order 0 14 1 13 ... 7, so that every
+#     stage drives the stage two slots on and no wire runs back across the ring;
+#   - a slice holds the stage's small devices in one column, each in its own guard ring 0.3 um from
+#     the next: break-before-make switch, tap pfet, restorer pfet, ring pfet, a middle channel with
+#     the stage-to-stage links (metal2), ring nfet, restorer nfet, tap nfet. The stage node is one
+#     line from the restorer pfet's gate to the restorer nfet's gate (metal2, metal1 across the
+#     channel): 6.5 fF of wire a node, 1.2 fF of it to the restorer's output (extracted, tt);
+#   - the starving pfets sit in two rows above the slices and the starving nfets in two rows below
+#     (even slots in the rows nearer the slices), each with a drain strip on its slot's pc or nc
+#     line; the mirrors (O2x diodes, the pfet diode and its feed) and dummies take four slots at
+#     each end of the rows; vpc and vn run on metal3 rails beside the rows, VDD and VSS on metal1;
+#   - the top channel carries the break-before-make links (tap k-3 to stage k) and RSTB on metal3,
+#     the bottom channel RSTB and stage 0's gs jog; no metal3 runs through a slice;
+#   - ring B is ring A's copy to its right, in the same orientation; every tap leaves its slice
+#     straight down on a metal2 line of one length, labelled at its end;
+#   - the 80 unit current sources (W=2 L=4) of both rings sit left of the rings as two row pairs,
+#     interleaved A B B A ... in the first and B A A B ... in the second (common centroid in x and
+#     y), with a dummy column at each end of each row pair; metal3 risers between the sources and
+#     the rings carry VDD, VSS, VBP, O2N and O2P and hold their port labels.
 
 set out [expr {[info exists env(CORE_DIR)] ? $env(CORE_DIR) : "build/core"}]
 file mkdir $out
@@ -108,30 +112,6 @@ proc dev {name type w l cx cy {guard ""} {gside t}} {
 proc tx {name t} { global T; return [lindex $T($name,$t) 0] }
 proc ty {name t} { global T; return [lindex $T($name,$t) 1] }
 
-# --- the ring slices ---------------------------------------------------------------------------
-set PITCH 8.0
-# metal3 line offsets in a slice, one per net
-# (the stage node "out" has no neighbour closer than 1.4 um along its run)
-array set COL {VDD -3.5 VSS -2.8 in -2.1 vn -1.4 out -0.7 vpc 0.0 gs 0.0 pc 0.7 RSTB 1.4 rc 2.1 T 2.8 nc 3.5}
-# device centres in a slice (y from its top), ring gaps 0.3 um; the inverter pair (MP, MI) sits
-# on both sides of a middle channel that carries the stage-to-stage wires, with each restorer
-# device next to it, so that the stage nodes' wires stay short
-array set Y {}
-set y 0.0
-foreach {d p w gap} {MPR 1 0.42 0 MPS 1 6 0.3 MTP 1 0.84 0.3 MRP 1 2 0.3 MP 1 2 0.3
-                     MI 0 1 4.2 MRN 0 0.7 0.3 MTN 0 0.42 0.3 MN 0 3 0.3 MNR 0 2 0.3} {
-    set ry [expr {$w/2.0 + ($p ? 0.74 : 0.715)}]
-    set Y($d) [expr {$y - $gap - $ry}]
-    if {$d eq "MI"} { set Y_MID [expr {$y - 2.1}] }
-    set y [expr {$y - $gap - 2*$ry}]
-}
-set SLICE_BOT $y
-# channel lines relative to the row's origin: above the slices VDD, vpc and RSTB; in the middle
-# the stage-to-stage tracks; below VSS, vn and the feed of ring B's vn from the sources
-set Y_VDD 0.8;  set Y_VPC 1.6;  set Y_RSTB 2.4
-set Y_TRK [list [expr {$Y_MID + 1.2}] $Y_MID [expr {$Y_MID - 1.2}]]
-set Y_VSS [expr {$SLICE_BOT - 0.8}]; set Y_VN [expr {$SLICE_BOT - 1.6}]; set Y_FEED [expr {$SLICE_BOT - 2.4}]
-
 # source/drain metal1 pads sit above/below the centre on wide devices so that the two stubs of a
 # device never share a metal2 track
 proc sdy {name t} {
@@ -141,145 +121,369 @@ proc sdy {name t} {
     if {$w >= 0.6 && $w < 0.84} { set off 0.15 }
     return [expr {[ty $name $t] + ($t eq "S" ? $off : -$off)}]
 }
-proc conn {name t x0 net} {
-    global COL
-    set cx [expr {$x0 + $COL($net)}]
-    if {$t eq "G"} {
-        tap2col [tx $name G] [ty $name G] $cx h
-    } else {
-        tap2col [tx $name $t] [sdy $name $t] $cx v
-    }
+# --- more primitives ------------------------------------------------------------------------------
+proc m1v {x y1 y2 {w 0.23}} { rect metal1 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2 }
+proc m1h {x1 x2 y {w 0.23}} { rect metal1 $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
+proc m2v {x y1 y2 {w 0.14}} { rect metal2 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
+proc m3h {x1 x2 y {w 0.3}} { rect metal3 [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
+proc m3vv {x y1 y2 {w 0.3}} { rect metal3 [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
+# a metal1 strip at (x, y) up to a metal2 line at x2: via1 and a metal2 stub
+proc up2 {x y x2} {
+    via1 $x $y v
+    if {abs($x - $x2) > 0.001} { m2h [expr {min($x,$x2) - 0.1}] [expr {max($x,$x2) + 0.1}] $y 0.32 }
 }
-proc col {x0 net y1 y2} {
-    global COL
-    m3v [expr {$x0 + $COL($net)}] [expr {min($y1,$y2) - 0.17}] [expr {max($y1,$y2) + 0.17}]
+# a device's terminal: S (left strip), D (right strip), G (gate contact)
+proc tX {n t} { global T; return [lindex $T($n,$t) 0] }
+proc tY {n t} { global T; return [lindex $T($n,$t) 1] }
+# the strip's source or drain tied to the device's own guard ring with local interconnect
+proc li2ring {n t} {
+    global T
+    set x [tX $n $t]; set y [tY $n $t]
+    set l [expr {abs($x - $T($n,cx))}]
+    set rin [expr {$T($n,rx) - 0.1}]
+    if {$t eq "S"} { set xr [expr {$T($n,cx) - $rin}] } else { set xr [expr {$T($n,cx) + $rin}] }
+    rect locali [expr {min($x,$xr)}] [expr {$y - 0.12}] [expr {max($x,$xr)}] [expr {$y + 0.12}]
 }
+# gate contact tied to the guard ring (dummies) with local interconnect
+proc gate2ring {n} {
+    global T
+    set y [tY $n G]
+    rect locali [expr {$T($n,cx) - $T($n,rx) + 0.05}] [expr {$y - 0.085}] [expr {$T($n,cx) + $T($n,rx) - 0.05}] [expr {$y + 0.085}]
+}
+# place and record the extras dev does not keep: centre, half width
+proc place {name type w l cx cy {guard ""} {gside t}} {
+    global T
+    dev $name $type $w $l $cx $cy $guard $gside
+    set T($name,cx) $cx
+    set T($name,cy) $cy
+    set T($name,rx) [expr {$l/2.0 + 0.8}]
+    set T($name,ry) [expr {$w/2.0 + ([string match pfet* $type] ? 0.74 : 0.715)}]
+}
+proc ry {type w} { return [expr {$w/2.0 + ([string match pfet* $type] ? 0.74 : 0.715)}] }
 
-# a stage slice at x0; k the stage number, R the ring letter
+# --- the stage slice ----------------------------------------------------------------------------------
+# A stage is a column P wide of small devices, each in its own guard ring, 0.3 um apart:
+#   MPE (break-before-make switch), MTP (tap pfet), MRP (restorer pfet), MP (ring pfet),
+#   a middle channel with the stage-to-stage links, MI (ring nfet), MRN (restorer nfet), MTN (tap nfet).
+# The stage node (MP/MI drains, MRP/MRN gates) is one line at x0-0.45 from the restorer pfet's gate to
+# the restorer nfet's gate, on metal2 except across the middle channel; the stage input one metal1
+# line at x0 between the ring pair's gates; the link to the stage two slots on runs on metal2 in the
+# middle channel. Other vertical metal2 lines of a slice: T at x0-1.6 (tap, down to the exit), pc at
+# x0-1.0 (from the starving pfet above to the switch), rc at x0-1.0 below it (restorer output), pm
+# at x0+1.0 (switch to ring pfet), nc at x0+1.0 below the channel (to the starving nfet), e at x0+1.6
+# (the switch's gate, from the top channel). T and rc cross the middle channel on metal1.
+set P 4.2
+set OX -0.45
+set SLICE_P {MPE pfet_01v8 0.42 0.15 t  MTP pfet_01v8 0.84 0.15 b  MRP pfet_01v8_lvt 0.42 0.5 b  MP pfet_01v8 2 0.2 b}
+set SLICE_N {MI nfet_01v8 1.6 0.2 t  MRN nfet_01v8 0.9 0.3 t  MTN nfet_01v8 0.42 0.15 t}
+array set SY {}
+set y 0.0
+foreach {d t w l gs} $SLICE_P {
+    set r [ry $t $w]
+    set SY($d) [expr {$y - $r}]
+    set y [expr {$y - 2*$r - 0.3}]
+}
+set PW_BOT [expr {$y + 0.3}]
+# middle channel: T/rc and the stage node cross on metal1 between Y_CT and Y_CB; four link tracks
+set Y_CT [expr {$PW_BOT - 0.4}]
+set Y_LK [list [expr {$Y_CT - 0.55}] [expr {$Y_CT - 1.05}] [expr {$Y_CT - 1.55}] [expr {$Y_CT - 2.05}]]
+set Y_CB [expr {$Y_CT - 2.6}]
+set y [expr {$Y_CB - 0.4}]
+foreach {d t w l gs} $SLICE_N {
+    set r [ry $t $w]
+    set SY($d) [expr {$y - $r}]
+    set y [expr {$y - 2*$r - 0.3}]
+}
+set NW_BOT [expr {$y + 0.3}]
+
 proc stage {R k x0} {
-    global Y COL T Y_VDD Y_VPC Y_RSTB Y_VSS Y_VN
+    global SLICE_P SLICE_N SY T OX Y_CT Y_CB
     set p "$R$k"
-    if {$k == 0} { dev MPR$p pfet_01v8 0.42 0.15 [expr {$x0 - 2.0}] $Y(MPR) }
-    dev MPS$p pfet_01v8 6 4 $x0 $Y(MPS) t
-    dev MTP$p pfet_01v8 0.84 0.15 $x0 $Y(MTP)
-    dev MRP$p pfet_01v8 2 0.44 $x0 $Y(MRP) "" b
-    dev MP$p pfet_01v8 2 0.55 $x0 $Y(MP) "" b
-    dev MI$p nfet_01v8 1 0.55 $x0 $Y(MI)
-    dev MRN$p nfet_01v8 0.7 0.44 $x0 $Y(MRN)
-    dev MTN$p nfet_01v8 0.42 0.15 $x0 $Y(MTN)
-    dev MN$p nfet_01v8 3 6 $x0 $Y(MN) b
-    if {$k == 0} { dev MNR$p nfet_01v8 2 0.15 $x0 $Y(MNR) }
-    # starving pfet: source VDD, drain pc, gate vpc; its guard ring ties the slice's nwell to VDD
-    conn MPS$p S $x0 VDD; conn MPS$p D $x0 pc; conn MPS$p G $x0 vpc
-    tap2col [expr {$x0 - 2.4}] $T(MPS$p,Rt) [expr {$x0 + $COL(VDD)}] h
-    conn MTP$p S $x0 VDD; conn MTP$p D $x0 T;   conn MTP$p G $x0 rc
-    conn MRP$p S $x0 VDD; conn MRP$p D $x0 rc;  conn MRP$p G $x0 out
-    conn MP$p S $x0 pc;   conn MP$p D $x0 out;  conn MP$p G $x0 in
-    conn MI$p S $x0 nc;   conn MI$p D $x0 out;  conn MI$p G $x0 in
-    conn MRN$p S $x0 VSS; conn MRN$p D $x0 rc;  conn MRN$p G $x0 out
-    conn MTN$p S $x0 VSS; conn MTN$p D $x0 T;   conn MTN$p G $x0 rc
-    conn MN$p D $x0 nc;   conn MN$p G $x0 vn
-    # the starving nfet's guard ring ties the substrate to VSS
-    tap2col [expr {$x0 + $COL(VSS)}] $T(MN$p,Rb) [expr {$x0 + $COL(VSS)}] h
+    set xo [expr {$x0 + $OX}]
+    foreach {d t w l gs} [concat $SLICE_P $SLICE_N] {
+        set g ""
+        if {$d eq "MPE"} { set g t }
+        if {$d eq "MTN"} { set g b }
+        place $d$p $t $w $l $x0 $SY($d) $g $gs
+    }
+    # the guard rings of a column joined with local interconnect across their 0.3 um gaps, so that
+    # every device's source reaches VDD (switch's ring, metal1 on top) or VSS (tap nfet's ring,
+    # metal1 below) through metal, not through the well or the substrate
+    foreach {a b} {MPE MTP MTP MRP MRP MP MI MRN MRN MTN} {
+        set yt [expr {$T($b$p,cy) + $T($b$p,ry) - 0.1}]
+        set yb [expr {$T($a$p,cy) - $T($a$p,ry) + 0.1}]
+        rect locali [expr {$x0 - 0.75}] $yt [expr {$x0 - 0.45}] $yb
+    }
+    # switch: pc on its left strip (the pc line comes down at x0-1.0), pm on its right (down the pm
+    # line at x0+1.0); gate e on top (the e line at x0+1.6)
+    up2 [tX MPE$p S] [tY MPE$p S] [expr {$x0 - 1.0}]
+    up2 [tX MPE$p D] [tY MPE$p D] [expr {$x0 + 1.0}]
+    via1 $x0 [tY MPE$p G] h
+    m2h $x0 [expr {$x0 + 1.6}] [tY MPE$p G]
+    # tap pfet: T on its left strip, VDD on its right; gate rc down to the restorer pfet's right strip
+    up2 [tX MTP$p S] [tY MTP$p S] [expr {$x0 - 1.6}]
+    li2ring MTP$p D
+    set gy [tY MTP$p G]
+    m1h [expr {$x0 - 0.145}] [expr {$x0 + 0.51}] $gy
+    m1v [expr {$x0 + 0.395}] [tY MRP$p D] $gy
+    # restorer pfet: VDD on its left strip, rc on its right (over to the rc line); gate = stage node
+    li2ring MRP$p S
+    up2 [tX MRP$p D] [tY MRP$p D] [expr {$x0 - 1.0}]
+    # ring pfet: stage node on its left strip, pm on its right (from the pm line); gate = input
+    up2 [tX MP$p D] [tY MP$p D] [expr {$x0 + 1.0}]
+    # ring nfet: stage node on its left strip, nc on its right (down the nc line); gate = input
+    up2 [tX MI$p D] [tY MI$p D] [expr {$x0 + 1.0}]
+    # restorer nfet: VSS on its left strip, rc on its right (to the rc line); gate = stage node
+    li2ring MRN$p S
+    up2 [tX MRN$p D] [tY MRN$p D] [expr {$x0 - 1.0}]
+    # tap nfet: gate rc, T on its left strip, VSS on its right
+    via1 $x0 [tY MTN$p G] h
+    m2h [expr {$x0 - 1.0}] $x0 [tY MTN$p G]
+    up2 [tX MTN$p S] [tY MTN$p S] [expr {$x0 - 1.6}]
+    li2ring MTN$p D
+    # stage node: metal2 at x0-0.6 with vias on the restorer gates and the ring pair's left strips,
+    # metal1 across the channel
+    via1 $x0 [tY MRP$p G] h
+    m2h $xo $x0 [tY MRP$p G]
+    via1 $x0 [tY MRN$p G] h
+    m2h $xo $x0 [tY MRN$p G]
+    up2 [tX MP$p S] [tY MP$p S] $xo
+    up2 [tX MI$p S] [tY MI$p S] $xo
+    m2v $xo [tY MRP$p G] $Y_CT
+    m2v $xo $Y_CB [tY MRN$p G]
+    # stage input: the ring pair's gates
+    m1v $x0 [tY MI$p G] [tY MP$p G] 0.29
+    # vertical lines
+    m2v [expr {$x0 + 1.0}] [tY MPE$p D] [tY MP$p D]
+    m2v [expr {$x0 - 1.0}] [tY MRP$p D] $Y_CT
+    m2v [expr {$x0 - 1.0}] $Y_CB [tY MTN$p G]
+    m2v [expr {$x0 - 1.6}] $Y_CB [tY MTN$p S]
+    m2v [expr {$x0 - 1.6}] [tY MTP$p S] $Y_CT
+    foreach xx [list [expr {$x0 - 1.6}] [expr {$x0 - 1.0}] $xo] {
+        via1 $xx $Y_CT v
+        via1 $xx $Y_CB v
+        m1v $xx $Y_CB $Y_CT
+    }
+    m2v [expr {$x0 + 1.0}] [tY MI$p D] [tY MTN$p S]
+    # stage 0: the reset pfet left of the ring pfet (drain on the stage node) and the series reset nfet
+    # right of the ring nfet (drain gs, down a line at x0+1.7); stage 2: the reset pfet right of the
+    # ring pfet that ties pm to VDD. Their gates take RSTB on lines at x0-/+2.1 from the channels
+    # above and below the slices.
     if {$k == 0} {
-        conn MN$p S $x0 gs
-        conn MPR$p S $x0 VDD; conn MPR$p D $x0 out; conn MPR$p G $x0 RSTB
-        conn MNR$p S $x0 VSS; conn MNR$p D $x0 gs;  conn MNR$p G $x0 RSTB
-        col $x0 gs [sdy MNR$p D] [sdy MN$p S]
-        col $x0 RSTB [ty MNR$p G] $Y_RSTB
-        via2 [expr {$x0 + $COL(RSTB)}] $Y_RSTB
-        col $x0 out [sdy MPR$p D] [ty MRP$p G]
-    } else {
-        conn MN$p S $x0 VSS
+        place MPR$p pfet_01v8 0.42 0.15 [expr {$x0 - 2.1}] $T(MP$p,cy) "" t
+        li2ring MPR$p S
+        m1h [tX MPR$p D] [expr {[tX MP$p S] + 0.13}] [tY MPR$p D] 0.3
+        rect metal1 [expr {$x0 - 0.6}] [expr {[tY MPR$p D] - 0.15}] [expr {[tX MP$p S] + 0.13}] [expr {[tY MP$p S] + 0.16}]
+        via1 [tX MPR$p G] [tY MPR$p G] h
+        rect locali [expr {$x0 - 1.33}] [expr {$T(MP$p,cy) - 0.2}] [expr {$x0 - 0.8}] [expr {$T(MP$p,cy) + 0.2}]
+        place MNR$p nfet_01v8 1.6 0.15 [expr {$x0 + 2.1}] $T(MI$p,cy) "" b
+        li2ring MNR$p D
+        up2 [tX MNR$p S] [tY MNR$p S] [expr {$x0 + 1.7}]
+        via1 [tX MNR$p G] [tY MNR$p G] h
+        rect locali [expr {$x0 + 0.8}] [expr {$T(MI$p,cy) - 0.2}] [expr {$x0 + 1.33}] [expr {$T(MI$p,cy) + 0.2}]
     }
-    col $x0 VDD $Y_VDD [sdy MRP$p S]
-    col $x0 vpc $Y_VPC [ty MPS$p G]
-    col $x0 pc [sdy MPS$p D] [sdy MP$p S]
-    col $x0 out [ty MRP$p G] [ty MRN$p G]
-    col $x0 in [ty MP$p G] [ty MI$p G]
-    col $x0 rc [ty MTP$p G] [ty MTN$p G]
-    col $x0 T [sdy MTP$p D] [sdy MTN$p D]
-    col $x0 nc [sdy MI$p S] [sdy MN$p D]
-    col $x0 VSS [sdy MRN$p S] $Y_VSS
-    col $x0 vn [ty MN$p G] $Y_VN
-    via2 [expr {$x0 + $COL(VDD)}] $Y_VDD
-    via2 [expr {$x0 + $COL(vpc)}] $Y_VPC
-    via2 [expr {$x0 + $COL(VSS)}] $Y_VSS
-    via2 [expr {$x0 + $COL(vn)}] $Y_VN
+    if {$k == 2} {
+        place MPX$p pfet_01v8 0.42 0.15 [expr {$x0 + 2.1}] $T(MP$p,cy) "" t
+        li2ring MPX$p D
+        up2 [tX MPX$p S] [tY MPX$p S] [expr {$x0 + 1.0}]
+        rect metal2 [expr {$x0 + 0.9}] [expr {[tY MPX$p S] - 0.16}] [expr {$x0 + 1.1}] [expr {[tY MP$p D] + 0.16}]
+        via1 [tX MPX$p G] [tY MPX$p G] h
+        rect locali [expr {$x0 + 0.8}] [expr {$T(MP$p,cy) - 0.2}] [expr {$x0 + 1.33}] [expr {$T(MP$p,cy) + 0.2}]
+    }
 }
 
-# a mirror slice: pfet W=6 L=4 at the starving pfet's place, nfet W=3 L=6 at the starving nfet's.
-# kind "pd": pfet diode on vpc fed by the nfet (gate vn); kind "nd": nfet diode on vn, the pfet a
-# dummy with every terminal on VDD
-proc mirror {R i kind x0} {
-    global Y COL T Y_VDD Y_VPC Y_VSS Y_VN
-    set p "$R$i"
-    dev MQP$p pfet_01v8 6 4 $x0 $Y(MPS) t
-    dev MQN$p nfet_01v8 3 6 $x0 $Y(MN) b
-    conn MQP$p S $x0 VDD
-    tap2col [expr {$x0 - 2.4}] $T(MQP$p,Rt) [expr {$x0 + $COL(VDD)}] h
-    conn MQN$p S $x0 VSS; conn MQN$p G $x0 vn
-    tap2col [expr {$x0 + $COL(VSS)}] $T(MQN$p,Rb) [expr {$x0 + $COL(VSS)}] h
-    col $x0 VSS [sdy MQN$p S] $Y_VSS
-    col $x0 vn [ty MQN$p G] $Y_VN
-    if {$kind eq "pd"} {
-        conn MQP$p D $x0 vpc; conn MQP$p G $x0 vpc; conn MQN$p D $x0 vpc
-        col $x0 vpc [sdy MQN$p D] $Y_VPC
-        via2 [expr {$x0 + $COL(vpc)}] $Y_VPC
-        col $x0 VDD [sdy MQP$p S] $Y_VDD
-    } else {
-        conn MQP$p D $x0 VDD; conn MQP$p G $x0 VDD; conn MQN$p D $x0 vn
-        col $x0 VDD [sdy MQP$p D] $Y_VDD
-    }
-    via2 [expr {$x0 + $COL(VDD)}] $Y_VDD
-    via2 [expr {$x0 + $COL(VSS)}] $Y_VSS
-    via2 [expr {$x0 + $COL(vn)}] $Y_VN
-}
-
-# one ring: 3 mirror slices, the 15 stages interleaved (0 14 1 13 ... 7: every stage drives a
-# stage at most two slices away), 3 mirror slices; its vpc and vn buses; its stage-to-stage
-# tracks; its taps straight down, LTAP um below the slices, each labelled at its end
+# --- the ring: stage slices in interleaved order, the starving devices in rows above and below -----
+# Slots are P apart; the 15 stages take slots 0..14 in the order 0 14 1 13 ... 7 (every stage drives
+# the stage two slots on; none runs back across the ring). Starving pfets sit in two rows above the
+# slices (even slots in the lower row, odd in the upper), starving nfets in two rows below, each with
+# its drain strip on the slot's pc or nc line; the mirrors and dummies take slots -4..-1 and 15..18.
 set ORDER {0 14 1 13 2 12 3 11 4 10 5 9 6 8 7}
-set MIRRORS {nd pd nd}
-set LTAP 8.0
+set NE 8
+set E_Y0 0.9
+set Y_RST [expr {$E_Y0 + 0.7 * $NE}]
+set E_TOP [expr {$Y_RST + 0.3}]
+set RP_W 6; set RP_L 4; set RN_W 3; set RN_L 6
+set P1_B [expr {$E_TOP + 0.9}]
+set P1_C [expr {$P1_B + [ry pfet_01v8 $RP_W]}]
+set P1_T [expr {$P1_B + 2 * [ry pfet_01v8 $RP_W]}]
+set P2_B [expr {$P1_T + 2.0}]
+set P2_C [expr {$P2_B + [ry pfet_01v8 $RP_W]}]
+set P2_T [expr {$P2_B + 2 * [ry pfet_01v8 $RP_W]}]
+set Y_GS [expr {$NW_BOT - 0.9}]
+set Y_RSB [expr {$NW_BOT - 1.6}]
+set N1_T [expr {$NW_BOT - 2.3}]
+set N1_C [expr {$N1_T - [ry nfet_01v8 $RN_W]}]
+set N1_B [expr {$N1_T - 2 * [ry nfet_01v8 $RN_W]}]
+set N2_T [expr {$N1_B - 2.0}]
+set N2_C [expr {$N2_T - [ry nfet_01v8 $RN_W]}]
+set N2_B [expr {$N2_T - 2 * [ry nfet_01v8 $RN_W]}]
+set Y_EXIT [expr {$N2_B - 2.0}]
+set Y_FEED [expr {$Y_EXIT - 1.5}]
+# rails: VDD metal1 over each pfet tap mesh's top, VSS metal1 under each nfet mesh's bottom, vpc and
+# vn on metal3 beside them
+set RAIL_VDD [list 0.08 [expr {$P1_T + 0.02}] [expr {$P2_T + 0.02}]]
+set RAIL_VSS [list [expr {$NW_BOT + 0.08}] [expr {$N1_B - 0.02}] [expr {$N2_B - 0.02}]]
+set RAIL_VPC [list [expr {$P1_T + 0.9}] [expr {$P2_T + 0.9}]]
+set RAIL_VN  [list [expr {$N1_B - 0.9}] [expr {$N2_B - 0.9}]]
+
+# a starving or mirror pfet at slot x (row centre yc): its left strip on x-1.0
+proc biasp {name kind x yc} {
+    global RP_W RP_L T
+    set cx [expr {$x - 1.0 + $RP_L/2.0 + 0.145}]
+    place $name pfet_01v8 $RP_W $RP_L $cx $yc t t
+    li2ring $name D
+    if {$kind eq "dummy"} { li2ring $name S; gate2ring $name; return }
+    set T($name,live) 1
+    if {$kind eq "diode"} { set T($name,diode) 1 }
+    # gate to the vpc rail above the row
+    via1 $cx [tY $name G] h
+    via2 $cx [tY $name G]
+    if {$kind eq "diode"} {
+        via1 [tX $name S] [tY $name S] v
+        via2 [tX $name S] [tY $name S]
+    }
+}
+# a starving or mirror nfet at slot x: its left strip on x+1.0, gate on the vn rail below the row
+proc biasn {name kind x yc} {
+    global RN_W RN_L T
+    set cx [expr {$x + 1.0 + $RN_L/2.0 + 0.145}]
+    place $name nfet_01v8 $RN_W $RN_L $cx $yc b b
+    if {$kind ne "gs"} { li2ring $name D }
+    if {$kind eq "dummy"} { li2ring $name S; gate2ring $name; return }
+    set T($name,live) 1
+    if {$kind eq "diode"} { set T($name,diode) 1 }
+    via1 $cx [tY $name G] h
+    via2 $cx [tY $name G]
+    if {$kind eq "diode"} {
+        via1 [tX $name S] [tY $name S] v
+        via2 [tX $name S] [tY $name S]
+    }
+    if {$kind eq "feed"} { via1 [tX $name S] [tY $name S] v }
+}
+
 proc ring {R x0} {
-    global ORDER MIRRORS PITCH COL Y_TRK Y_VPC Y_VN Y_FEED LTAP SLICE_BOT T
-    set x $x0
-    set i 0
-    foreach kind $MIRRORS { mirror $R $i $kind $x; set x [expr {$x + $PITCH}]; incr i }
-    foreach k $ORDER { stage $R $k $x; set pos($k) $x; set x [expr {$x + $PITCH}] }
-    foreach kind $MIRRORS { mirror $R $i $kind $x; set x [expr {$x + $PITCH}]; incr i }
-    set xend [expr {$x - $PITCH}]
-    m2h [expr {$x0 - 3.9}] [expr {$xend + 3.9}] $Y_VPC 0.5
-    m2h [expr {$x0 - 3.9}] [expr {$xend + 3.9}] $Y_VN 0.5
-    # stage-to-stage wires: out of stage k to in of stage k+1, on the first free track
+    global ORDER P T SY OX NE E_Y0 E_TOP Y_LK Y_CT Y_CB Y_GS Y_EXIT Y_RST Y_RSB
+    global P1_C P2_C P1_T P2_T N1_C N2_C N1_B N2_B RAIL_VPC RAIL_VN NW_BOT PW_BOT
+    set s 0
+    foreach k $ORDER { set pos($k) [expr {$x0 + $s * $P}]; set slot($k) $s; incr s }
+    foreach k $ORDER { stage $R $k $pos($k) }
+    # starving devices and their lines
+    for {set k 0} {$k < 15} {incr k} {
+        set x $pos($k)
+        set odd [expr {$slot($k) % 2}]
+        set pc [expr {$odd ? $P2_C : $P1_C}]
+        set nc [expr {$odd ? $N2_C : $N1_C}]
+        biasp MPS$R$k starve $x $pc
+        biasn MN$R$k [expr {$k == 0 ? "gs" : "starve"}] $x $nc
+        via1 [tX MPS$R$k S] [tY MPS$R$k S] v
+        m2v [expr {$x - 1.0}] [tY MPE$R$k S] [tY MPS$R$k S]
+        via1 [tX MN$R$k S] [tY MN$R$k S] v
+        m2v [expr {$x + 1.0}] [tY MN$R$k S] [tY MI$R$k D]
+        # tap and break-before-make lines: all of one length
+        m2v [expr {$x - 1.6}] $Y_EXIT [tY MTN$R$k S]
+        m2v [expr {$x - 1.6}] [tY MTP$R$k S] $E_TOP
+        m2v [expr {$x + 1.6}] [tY MPE$R$k G] $E_TOP
+        set vx [expr {$x - 1.6}]
+        box [g [expr {$vx - 0.07}]]um [g $Y_EXIT]um [g [expr {$vx + 0.07}]]um [g [expr {$Y_EXIT + 0.5}]]um
+        label "T${R}\[$k\]" c metal2
+        port make
+    }
+    # RSTB: metal3 tracks in the top and bottom channels, metal2 down to the reset devices' gates
+    m2v [expr {$pos(0) - 2.1}] [tY MPR${R}0 G] $Y_RST
+    via2 [expr {$pos(0) - 2.1}] $Y_RST
+    m2v [expr {$pos(2) + 2.1}] [tY MPX${R}2 G] $Y_RST
+    via2 [expr {$pos(2) + 2.1}] $Y_RST
+    m2v [expr {$pos(0) + 2.15}] [tY MNR${R}0 G] $Y_RSB
+    via2 [expr {$pos(0) + 2.15}] $Y_RSB
+    # stage 0's series reset nfet drain (gs) to the starving nfet's source, through the channel below
+    set x $pos(0)
+    set xs [tX MN${R}0 D]
+    m2v [expr {$x + 1.7}] [tY MNR${R}0 S] $Y_GS
+    via2 [expr {$x + 1.7}] $Y_GS
+    m3h [expr {$x + 1.7 - 0.17}] [expr {$xs + 0.17}] $Y_GS 0.34
+    via2 $xs $Y_GS
+    via1 $xs [tY MN${R}0 D] v
+    m2v $xs [tY MN${R}0 D] $Y_GS
+    # mirrors and dummies
+    foreach {s pk nk} {-4 dummy dummy  -3 dummy diode  -2 diode feed  -1 dummy diode
+                       15 dummy diode  16 diode feed  17 dummy diode  18 dummy dummy} {
+        set x [expr {$x0 + $s * $P}]
+        set odd [expr {($s + 4) % 2}]
+        biasp MQP$R$s $pk $x [expr {$odd ? $P2_C : $P1_C}]
+        biasn MQN$R$s $nk $x [expr {$odd ? $N2_C : $N1_C}]
+        if {$nk eq "feed"} {
+            # the pfet diode's feed: from this nfet's drain on metal2 up to the vpc rails
+            m2v [expr {$x + 1.0}] [tY MQN$R$s S] [lindex $RAIL_VPC 1]
+            foreach y $RAIL_VPC { via2 [expr {$x + 1.0}] $y }
+        }
+    }
+    set xl [expr {$x0 - 4 * $P + 0.2}]
+    set xr [expr {$x0 + 18 * $P + 8.0}]
+    # vpc rails (metal3) and their gate/diode drops; vn rails (metal3) likewise
+    foreach y $RAIL_VPC { m3h $xl $xr $y 0.5 }
+    foreach y $RAIL_VN  { m3h $xl $xr $y 0.5 }
+    for {set s -4} {$s <= 18} {incr s} {
+        set x [expr {$x0 + $s * $P}]
+        set odd [expr {($s + 4) % 2}]
+        if {$s >= 0 && $s <= 14} {
+            set k [lindex $ORDER $s]; set np MPS$R$k; set nn MN$R$k
+        } else {
+            set np MQP$R$s; set nn MQN$R$s
+        }
+        set ypr [lindex $RAIL_VPC $odd]
+        set ynr [lindex $RAIL_VN $odd]
+        set cxp $T($np,cx); set cxn $T($nn,cx)
+        if {[info exists T($np,live)]} { m3vv $cxp [tY $np G] $ypr }
+        if {[info exists T($nn,live)]} { m3vv $cxn [tY $nn G] $ynr }
+        if {[info exists T($np,diode)]} { m3vv [tX $np S] [tY $np S] $ypr }
+        if {[info exists T($nn,diode)]} { m3vv [tX $nn S] [tY $nn S] $ynr }
+    }
+    # the two vpc rails and the two vn rails joined at the left end
+    m3vv [expr {$xl + 0.3}] [lindex $RAIL_VPC 0] [lindex $RAIL_VPC 1] 0.5
+    m3vv [expr {$xl + 0.3}] [lindex $RAIL_VN 0] [lindex $RAIL_VN 1] 0.5
+    # break-before-make links: T of stage k-3 to the e line of stage k, on metal3 tracks in the top
+    # channel
     set used {}
     for {set k 0} {$k < 15} {incr k} {
-        set n [expr {($k + 1) % 15}]
-        set xa [expr {$pos($k) + $COL(out)}]
-        set xb [expr {$pos($n) + $COL(in)}]
-        set lo [expr {min($xa, $xb) - 0.5}]
-        set hi [expr {max($xa, $xb) + 0.5}]
-        for {set t 0} {$t < [llength $Y_TRK]} {incr t} {
+        set j [expr {($k + 12) % 15}]
+        set xa [expr {$pos($j) - 1.6}]
+        set xb [expr {$pos($k) + 1.6}]
+        set lo [expr {min($xa, $xb) - 0.6}]; set hi [expr {max($xa, $xb) + 0.6}]
+        for {set t 0} {$t < $NE} {incr t} {
             set free 1
             foreach u $used { lassign $u ut ulo uhi; if {$ut == $t && $lo < $uhi && $ulo < $hi} { set free 0 } }
             if {$free} break
         }
-        if {$t >= [llength $Y_TRK]} { error "no free track for stage $k" }
+        if {$t >= $NE} { error "no free e track for stage $k" }
         lappend used [list $t $lo $hi]
-        set yt [lindex $Y_TRK $t]
-        m2h $xa $xb $yt
+        set yt [expr {$E_Y0 + 0.7 * $t}]
+        m3h $xa $xb $yt
         via2 $xa $yt
         via2 $xb $yt
     }
-    # taps: from the tap nfet's drain straight down, past the bottom channel, all of one length
-    set yend [expr {$SLICE_BOT - 2.4 - $LTAP}]
+    # stage-to-stage links in the middle channel: out of stage k to in of stage k+1
+    set used {}
     for {set k 0} {$k < 15} {incr k} {
-        set xt [expr {$pos($k) + $COL(T)}]
-        m3v $xt $yend [expr {[sdy MTN$R$k D] - 0.17}]
-        port_label "T${R}\[$k\]" $xt $yend [expr {$yend + 0.6}]
+        set n [expr {($k + 1) % 15}]
+        set xa [expr {$pos($k) + $OX}]
+        set xb $pos($n)
+        set lo [expr {min($xa, $xb) - 0.5}]; set hi [expr {max($xa, $xb) + 0.5}]
+        for {set t 0} {$t < [llength $Y_LK]} {incr t} {
+            set free 1
+            foreach u $used { lassign $u ut ulo uhi; if {$ut == $t && $lo < $uhi && $ulo < $hi} { set free 0 } }
+            if {$free} break
+        }
+        if {$t >= [llength $Y_LK]} { error "no free link track for stage $k" }
+        lappend used [list $t $lo $hi]
+        set yt [lindex $Y_LK $t]
+        m2h [expr {min($xa, $xb) - 0.16}] [expr {max($xa, $xb) + 0.16}] $yt
+        via1 $xa $yt v
+        via1 $xb $yt v
     }
-    return [list $pos(0) $xend]
+    # nwell over the slices' pfet zone and both pfet rows
+    rect nwell [expr {$x0 - 2.3}] [expr {$PW_BOT - 0.18}] [expr {$x0 + 14 * $P + 2.9}] 0.35
+    rect nwell [expr {$xl - 3.5}] [expr {$P1_C - 4.0}] [expr {$xr + 0.2}] [expr {$P2_T + 0.18}]
+    return [list $xl $xr]
 }
 proc port_label {name x y1 y2} {
     box [g [expr {$x - 0.17}]]um [g $y1]um [g [expr {$x + 0.17}]]um [g $y2]um
@@ -287,26 +491,24 @@ proc port_label {name x y1 y2} {
     port make
 }
 
-# ring A, then ring B to its right in the same row and orientation, with the same channels: both
-# rings see the same wiring. VDD, VSS and RSTB run along the whole row.
-set XA 0.0
-lassign [ring A $XA] x0A xendA
-set XB [expr {$xendA + 12.0}]
-lassign [ring B $XB] x0B xendB
-set XBUS -13.0
-m2h $XBUS [expr {$xendB + 3.9}] $Y_VDD 0.5
-m2h $XBUS [expr {$xendB + 3.9}] $Y_VSS 0.5
-m2h [expr {$x0A + $COL(RSTB)}] [expr {$x0B + $COL(RSTB)}] $Y_RSTB
-port_label RSTB [expr {$x0A + $COL(RSTB)}] [expr {$Y_RSTB + 0.3}] [expr {$Y_RSTB + 0.9}]
-m3v [expr {$x0A + $COL(RSTB)}] $Y_RSTB [expr {$Y_RSTB + 0.9}]
-# ring A's vn bus runs left to the O2P riser; ring B's is fed along the bottom channel (O2N)
-m2h $XBUS [expr {$XA - 3.9}] $Y_VN 0.5
-m2h $XBUS [expr {$XB - 6.0}] $Y_FEED 0.5
-via2 [expr {$XB - 6.0}] $Y_FEED
-via2 [expr {$XB - 6.0}] $Y_VN
-m3v [expr {$XB - 6.0}] [expr {$Y_FEED - 0.17}] [expr {$Y_VN + 0.17}]
-m2h [expr {$XB - 6.0}] [expr {$XB - 3.9}] $Y_VN 0.5
-
+# --- both rings: ring B is ring A's copy to its right, in the same orientation ---------------------
+set XA 18.0
+lassign [ring A $XA] xlA xrA
+set XB [expr {$xrA + 24.0}]
+lassign [ring B $XB] xlB xrB
+set XRISE 0.0
+# supplies: metal1 rails over both rings, from the risers to ring B's end
+foreach y $RAIL_VDD { m1h -12.3 [expr {$xrB + 0.2}] $y 0.4 }
+foreach y $RAIL_VSS { m1h -11.3 [expr {$xrB + 0.2}] $y 0.4 }
+# RSTB: metal3 tracks in the top and bottom channels through both rings, joined left of ring A
+foreach y [list $Y_RST $Y_RSB] { m3h -6.67 [expr {$xrB + 0.2}] $y 0.34; via2 -6.5 $y }
+m2v -6.5 $Y_RSB $Y_RST 0.32
+# ring A's vn rails run left to the O2P riser; ring B's are fed from O2N along the bottom
+foreach y $RAIL_VN { m3h -8.0 $xlA $y 0.5 }
+set xf [expr {$xlB + 0.3}]
+m3vv $xf $Y_FEED [lindex $RAIL_VN 1] 0.5
+via2 $xf $Y_FEED
+m2h -9.2 $xf $Y_FEED 0.5
 # --- unit current sources: 2 row pairs x 22 columns (20 stacks and a dummy at each end) --------
 # a column is one stack: MSA0 (VDD to SA, gate VBP) over MSA1 (SA to O2x, gate VBP), W=2 L=4
 set APITCH 5.9
@@ -368,23 +570,36 @@ foreach yr $AYR {
     incr rp
 }
 
-# --- risers: metal3 lines in the gap between the sources and the rings, one per shared net ----
+
+# --- risers: metal3 lines between the sources and the rings, one per shared net ------------------
 set yA2 [lindex $AYR 0]; set yB2 [lindex $AYR 1]
+proc stack12 {x y} { via1 $x $y h; via2 $x $y }
+set RV [list]
+foreach y $RAIL_VDD { lappend RV $y }
+set RS [list]
+foreach y $RAIL_VSS { lappend RS $y }
 set RISERS [list \
-    VDD  -12.0 [list $Y_VDD [expr {$yA2 + 0.8}] [expr {$yB2 + 0.8}]] \
-    VSS  -11.0 [list $Y_VSS] \
-    O2P  -10.0 [list $Y_VN [expr {$yA2 + 2.4}] [expr {$yB2 + 2.4}]] \
-    O2N   -9.0 [list $Y_FEED [expr {$yA2 + 3.2}] [expr {$yB2 + 3.2}]] \
-    VBP   -8.0 [list [expr {$yA2 + 1.6}] [expr {$yB2 + 1.6}]]]
-foreach {net xr ys} $RISERS {
-    set lo [tcl::mathfunc::min {*}$ys]; set hi [tcl::mathfunc::max {*}$ys]
+    VDD  -12.0 [concat [list [expr {$yA2 + 0.8}] [expr {$yB2 + 0.8}]] $RV] $RV \
+    VSS  -11.0 $RS $RS \
+    VBP  -10.0 [list [expr {$yA2 + 1.6}] [expr {$yB2 + 1.6}]] {} \
+    O2N   -9.0 [list $Y_FEED [expr {$yA2 + 3.2}] [expr {$yB2 + 3.2}]] {} \
+    O2P   -8.0 [list [expr {$yA2 + 2.4}] [expr {$yB2 + 2.4}]] {}]
+foreach {net xr ys m1ys} $RISERS {
+    set all $ys
+    if {$net eq "O2P"} { set all [concat $ys $RAIL_VN] }
+    set lo [tcl::mathfunc::min {*}$all]; set hi [tcl::mathfunc::max {*}$all]
     m3v $xr [expr {$lo - 0.17}] [expr {$hi + 0.6 + 0.17}]
     foreach y $ys { via2 $xr $y }
+    foreach y $m1ys { via1 $xr $y h }
     port_label $net $xr [expr {$hi + 0.17}] [expr {$hi + 0.77}]
 }
-# RST is not used inside the cell (RSTB alone stops the rings): its port is a labelled metal3 patch
-rect metal3 -6.0 4.0 -5.4 4.6
-port_label RST -5.7 4.0 4.6
+# RSTB's port on its joining line; RST is not used inside the cell (RSTB alone stops the rings):
+# its port is a labelled metal3 patch
+box [g -6.66]um [g [expr {$Y_RSB + 0.5}]]um [g -6.34]um [g [expr {$Y_RSB + 0.9}]]um
+label RSTB c metal2
+port make
+rect metal3 -6.0 [expr {$P2_T + 4.0}] -5.4 [expr {$P2_T + 4.6}]
+port_label RST -5.7 [expr {$P2_T + 4.0}] [expr {$P2_T + 4.6}]
 
 # --- save ----------------------------------------------------------------------------------------
 select top cell

@@ -1,6 +1,6 @@
 # The drawn CCO pair (cco2): `make core` draws it with Magic's sky130 device generators
 # (layout/cco2.tcl), runs Magic's DRC (full rules, zero errors), netgen LVS against the xschem
-# netlist (less its estimated tap wire loads, which the drawing replaces), extracts it with
+# netlist (less its estimated wire loads Cw_*, which the drawing replaces), extracts it with
 # capacitance only, and reruns the cco bench on the extracted netlist at tt.
 # `make all` draws it too, so that signoff/cco2.toml finds its layout and schematic.
 .PHONY: core core-draw core-drc core-lvs core-pex core-bench core-png
@@ -18,10 +18,10 @@ $(CORE)/cco2.mag: layout/cco2.tcl
 	CORE_DIR=$(CORE) $(MAGIC) layout/cco2.tcl > $(CORE)/draw.log 2>&1
 	@grep -q 'cco2 drawn in' $(CORE)/draw.log || { echo "layout/cco2.tcl failed (see $(CORE)/draw.log)"; exit 1; }
 
-# LVS reference: the schematic's netlist without the Cw_TA/Cw_TB wire-load estimates
+# LVS reference: the schematic's netlist without the Cw_ wire-load estimates (taps and stage nodes)
 $(CORE)/cco2_sch.spice: build/xschem/cco2.spice
 	@mkdir -p $(CORE)
-	grep -v '^Cw_T[AB]' $< > $@
+	grep -v '^Cw_' $< > $@
 
 core-drc: $(CORE)/cco2.mag
 	CORE_DIR=$(CORE) $(MAGIC) layout/drc.tcl > $(CORE)/drc.log 2>&1

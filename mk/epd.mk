@@ -20,7 +20,7 @@ epd-settings: all
 	  cp $(EPD_SET)/ref/spec/epd/tt/run.sp $(EPD_SET)/ref/spec/epd/tt/cells.spice $(EPD_SET)/$$s/; \
 	  printf 'set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n' > $(EPD_SET)/$$s/.spiceinit; \
 	  sed -i 's/^\.tran .*/.tran 0.1n {tstop} 0 1n/' $(EPD_SET)/$$s/run.sp; done
-	sed -i 's/^\.option klu bypass=1$$/.option klu bypass=1 reltol=3e-3 trtol=10 chgtol=1e-13/' $(EPD_SET)/relaxed/run.sp
+	sed -i 's/^\.option klu bypass=0$$/.option klu bypass=1 reltol=3e-3 trtol=10 chgtol=1e-13/' $(EPD_SET)/relaxed/run.sp
 	grep -q '^.tran 0.1n {tstop} 0 1n' $(EPD_SET)/step1n/run.sp && grep -q 'trtol=10' $(EPD_SET)/relaxed/run.sp
 	(cd $(EPD_SET)/step1n && ngspice -b run.sp > run.log 2>&1) & \
 	  (cd $(EPD_SET)/relaxed && ngspice -b run.sp > run.log 2>&1); wait

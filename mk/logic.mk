@@ -19,10 +19,11 @@ $(LOGIC_OUT)/dsm_logic.spice: rtl/dsm_logic.sv scripts/synth_logic.tcl scripts/n
 	mv $@.tmp $@
 
 # Kit cell models for Icarus: the kit's functional models (flops with 0.3 ns clock-to-Q), except
-# the delay cells, whose behavioural models with their tt delays are in tests/logic/.
-$(LOGIC_WORK)/kit_cells.v: $(LOGIC_KITV)/sky130_fd_sc_hd.v
+# the delay cells (dlygate4sd*, dlymetal6s*, clkdlybuf4s50_1), whose behavioural models with
+# their tt delays are in tests/logic/.
+$(LOGIC_WORK)/kit_cells.v: $(LOGIC_KITV)/sky130_fd_sc_hd.v mk/logic.mk
 	@mkdir -p $(LOGIC_WORK)
-	sed -E 's/^module sky130_fd_sc_hd__(dlygate4sd[123]_1|dlymetal6s[246]s_1) /module kit_unused_\1 /' $< > $@
+	sed -E 's/^module sky130_fd_sc_hd__(dlygate4sd[123]_1|dlymetal6s[246]s_1|clkdlybuf4s50_1) /module kit_unused_\1 /' $< > $@
 
 test-logic: $(LOGIC_WORK)/kit_cells.v
 	@command -v iverilog >/dev/null && command -v vvp >/dev/null || \

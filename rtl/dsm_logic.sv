@@ -90,10 +90,12 @@ module dsm_logic (
   // At a fold the two edges coincide and a flop may go metastable.  Its value is written into
   // lead's latch a fixed time later, the same for both rings, so that writes land in the
   // order of their samples and the last write is the newest sample: each ring's edges of taps
-  // 0, 5 and 10 toggle its parity p = T0 ^ T5 ^ T10, and p through eleven delay cells (about
-  // 4.3 ns at tt; the cells run faster at the other corners, so about 2.4 ns at ss_1v71_m40 and
-  // ff_1v89_125, short of the 3 ns of DR-15's retiming rule) opens a write pulse that four more
-  // cells close (1.33 ns at tt, 0.91 ns at ss_1v71_m40 on the epd bench).  A retiming that follows the sampling
+  // 0, 5 and 10 toggle its parity p = T0 ^ T5 ^ T10, and p through eleven delay cells opens a
+  // write pulse that four more cells close (the chain below).  A tap edge reaches its write
+  // pulse 4.25 to 5.23 ns later at tt, 3.38 to 5.06 ns at ss_1v71_m40 and 3.20 to 4.42 ns at
+  // ff_1v89_125 (DR-15: at least 3 ns; the same eleven cells and parity XOR on the whole epd
+  // bench, schematic, 0.2 ns step), and the write pulse lasts at least 1.20 / 1.60 / 1.09 ns
+  // (the same four pulse cells on the whole epd bench).  A retiming that follows the sampling
   // ring's own stages instead lets a slow ring's old sample land after a fresh one of the fast
   // ring (loop model: slips from 6.75 MHz at ff_1v89_125; doc/failures.md).
   logic [2:0] mra, mfa, ma3, mrb, mfb, mb3;
@@ -120,12 +122,24 @@ module dsm_logic (
   assign mb = (TB[0] ~^ TB[5]) ? mb3[0] : ((TB[5] ~^ TB[10]) ? mb3[1] : mb3[2]);
   (* keep *) sky130_fd_sc_hd__xor3_1 u_pa (.A(TA[0]), .B(TA[5]), .C(TA[10]), .X(pa));
   (* keep *) sky130_fd_sc_hd__xor3_1 u_pb (.A(TB[0]), .B(TB[5]), .C(TB[10]), .X(pb));
+  // Retiming chains: each parity through eleven dlygate4sd3_1 (the retiming) and four
+  // clkdlybuf4s50_1 (the write pulse).  On transistors a dlygate4sd3_1 is slowest at tt and a
+  // clkdlybuf4s50_1 at ss_1v71_m40 (0.38 / 0.27 / 0.30 and 0.34 / 0.47 / 0.29 ns a cell at tt /
+  // ss_1v71_m40 / ff_1v89_125, hand run of six-cell chains), so the pulse is widest where the
+  // flops are slowest.  A chain that mixed the two kinds in the retiming as well was no longer
+  // at ff_1v89_125 and cost 4% more time points (hand run of one chain at tt); fifteen cells a
+  // ring, as many as the chain of fifteen dlygate4sd3_1 it replaces.
   logic [15:0] pad, pbd;   // the parities through the delay cells: pad[0] = pa
   assign pad[0] = pa;
   assign pbd[0] = pb;
   for (genvar n = 0; n < 15; n++) begin : g_rt
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_da (.A(pad[n]), .X(pad[n+1]));
-    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_db (.A(pbd[n]), .X(pbd[n+1]));
+    if (n < 11) begin : g_sd3
+      (* keep *) sky130_fd_sc_hd__dlygate4sd3_1   u_da (.A(pad[n]), .X(pad[n+1]));
+      (* keep *) sky130_fd_sc_hd__dlygate4sd3_1   u_db (.A(pbd[n]), .X(pbd[n+1]));
+    end else begin : g_s50
+      (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_da (.A(pad[n]), .X(pad[n+1]));
+      (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_db (.A(pbd[n]), .X(pbd[n+1]));
+    end
   end
   // write pulses: from 11 to 15 cells after each edge
   (* keep *) sky130_fd_sc_hd__xor2_1 u_wa (.A(pad[11]), .B(pad[15]), .X(wa));
@@ -147,11 +161,11 @@ module dsm_logic (
 
   // ---------------------------------------------------------------- request and count
   // REQ = lead XOR Q5 is a level; an event is REQ outside the window, and its rising edge
-  // clocks the count.  The count's new Q5 clears REQ through four delay cells (about 1.6 ns at
-  // tt), so an event lasts about 2 ns (DR-15), except one that the window's opening cuts short
-  // (0.11 ns at tt on the epd bench: the Gray count then takes it or not, never half).  A request met by the window is held until it closes (deferred, never
-  // dropped); served, it is gone (never doubled).  Reset: m = 8 (n = 4, Gray 1100), lead = 0,
-  // e = 0.  Q5 is the parity of the Gray count.  REQ and the event gate are kit cells, so that
+  // clocks the count.  The count's new Q5 clears REQ through four clkdlybuf4s50_1 (slowest at
+  // ss_1v71_m40, where the flops are slowest), so a served event lasts 1.56 ns or more at tt
+  // and 2.05 ns or more at ss_1v71_m40 (epd bench; DR-15).  A request met by the window is held
+  // until it closes (deferred, never dropped); served, it is gone (never doubled).  Reset:
+  // m = 8 (n = 4, Gray 1100), lead = 0, e = 0.  Q5 is the parity of the Gray count.  REQ and the event gate are kit cells, so that
   // no synthesis can fold them into a two-level form with a hazard; a single input changes at
   // a time (lead, or one Gray bit), so the XOR tree gives clean edges.
   logic [3:0] g;       // Gray code of m
@@ -159,13 +173,32 @@ module dsm_logic (
   (* keep *) sky130_fd_sc_hd__xor2_1 u_p01 (.A(g[0]), .B(g[1]), .X(p01));
   (* keep *) sky130_fd_sc_hd__xor2_1 u_p23 (.A(g[2]), .B(g[3]), .X(p23));
   (* keep *) sky130_fd_sc_hd__xor2_1 u_q5  (.A(p01), .B(p23), .X(q5));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d1 (.A(q5),   .X(q5d1));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d2 (.A(q5d1), .X(q5d2));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d3 (.A(q5d2), .X(q5d3));
-  (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_q5d4 (.A(q5d3), .X(q5d));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_q5d1 (.A(q5),   .X(q5d1));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_q5d2 (.A(q5d1), .X(q5d2));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_q5d3 (.A(q5d2), .X(q5d3));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_q5d4 (.A(q5d3), .X(q5d));
   (* keep *) sky130_fd_sc_hd__xor2_1 u_req (.A(q5d), .B(lead), .X(req));
-  // clkn and clkd both low = inside the window: the event waits
-  (* keep *) sky130_fd_sc_hd__o21a_1 u_ev   (.A1(clkn), .A2(clkd), .B1(req), .X(ev));
+  // The event, in two terms (DR-15):
+  //   hold = req AND (outside the window OR ev): clkn and clkd both low = inside the window,
+  //          where a request waits; an event once started holds itself until the new Q5
+  //          clears the request, so the window's opening defers an event but never shortens it;
+  //   ev   = hold OR (ev AND NOT evd AND rstb): an event also lasts at least as long as ev takes
+  //          through four clkdlybuf4s50_1 (evd), even when its request is a runt.  Runt requests
+  //          come from a fold, where both rings' write pulses overlap and a lead flop that took
+  //          coincident edges may still be resolving: lead then changes inside the write, and
+  //          the plain hold gave a 0.22 ns event at tt (epd bench).  A runt request now gives a
+  //          whole event; if lead has gone back, the next request undoes the step (a fold, where
+  //          either count reads within one code).  rstb clears the loop in reset.  Narrowest
+  //          event with both terms: 2.25 / 3.39 / 1.84 ns at tt / ss_1v71_m40 / ff_1v89_125
+  //          (short runs of the epd bench's first case, schematic, 0.2 ns step).
+  logic hold, evd1, evd2, evd3, evd, evdn;
+  (* keep *) sky130_fd_sc_hd__o31a_1 u_hold (.A1(clkn), .A2(clkd), .A3(ev), .B1(req), .X(hold));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_evd1 (.A(ev),   .X(evd1));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_evd2 (.A(evd1), .X(evd2));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_evd3 (.A(evd2), .X(evd3));
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_evd4 (.A(evd3), .X(evd));
+  (* keep *) sky130_fd_sc_hd__inv_1  u_evdn (.A(evd), .Y(evdn));
+  (* keep *) sky130_fd_sc_hd__a31o_1 u_ev   (.A1(ev), .A2(evdn), .A3(rstb), .B1(hold), .X(ev));
   always_ff @(posedge ev or negedge rstb)
     if (!rstb) g <= 4'b1100;
     else begin

@@ -14,4 +14,5 @@ def test_logic_rtl_bench_passes():
     assert closing, f"no closing line from make test-logic:\n{out[-3000:]}"
     passed, failed = map(int, re.findall(r"\d+", closing[-1]))
     assert run.returncode == 0 and failed == 0, out[-3000:]
-    assert passed >= 200, closing[-1]
+    assert passed >= 240, closing[-1]   # 226 cases, 8 of overlapping write pulses, 5 of events
+                                        # at the window's opening, 1 of the event and overlap monitors

@@ -52,44 +52,44 @@ C {devices/lab_pin.sym} 780 200 0 0 {name=l26 sig_type=std_logic lab=vpcA}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {PMOS starving: 2 NMOS units (gates on the diode) feed a PMOS diode of 2 units; one PMOS unit a stage, so rise and fall are both starved at I/4 and the taps sit evenly in phase} 300 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPA[13:0] W=2 L=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPA[13:0] W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l29 sig_type=std_logic lab=cA[1],cA[2],cA[3],cA[4],cA[5],cA[6],cA[7],cA[8],cA[9],cA[10],cA[11],cA[12],cA[13],cA[14]}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l30 sig_type=std_logic lab=cA[0],cA[1],cA[2],cA[3],cA[4],cA[5],cA[6],cA[7],cA[8],cA[9],cA[10],cA[11],cA[12],cA[13]}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l31 sig_type=std_logic lab=pcA[1],pcA[2],pcA[3],pcA[4],pcA[5],pcA[6],pcA[7],pcA[8],pcA[9],pcA[10],pcA[11],pcA[12],pcA[13],pcA[14]}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l31 sig_type=std_logic lab=pmA[1],pmA[2],pmA[3],pmA[4],pmA[5],pmA[6],pmA[7],pmA[8],pmA[9],pmA[10],pmA[11],pmA[12],pmA[13],pmA[14]}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MIA[13:0] W=1 L=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MIA[13:0] W=1.6 L=0.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l33 sig_type=std_logic lab=cA[1],cA[2],cA[3],cA[4],cA[5],cA[6],cA[7],cA[8],cA[9],cA[10],cA[11],cA[12],cA[13],cA[14]}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l34 sig_type=std_logic lab=cA[0],cA[1],cA[2],cA[3],cA[4],cA[5],cA[6],cA[7],cA[8],cA[9],cA[10],cA[11],cA[12],cA[13]}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l35 sig_type=std_logic lab=ncA[1],ncA[2],ncA[3],ncA[4],ncA[5],ncA[6],ncA[7],ncA[8],ncA[9],ncA[10],ncA[11],ncA[12],ncA[13],ncA[14]}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {Ring inverters W=2/1, L=0.55: their gates and the restorer's are the stage load, f = I_st/(N C VDD); L=0.55 gives about 8.2 MHz at 10 uA. At I/4 the pfet turns on at Vin 0.76 V and the nfet at 0.71 V (little overlap, no dead band), so each stage switches at about 0.73 V} -100 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPGA W=2 L=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Ring inverters W=2/1.6, L=0.2: their gates, the restorer's and the drawn wire (Cw_S, Cw_R) are the stage load, f = I_st/(N C VDD): about 8.7 MHz at 10 uA. The pull-up sits under a break-before-make switch (MPE), so a stage switches at the nfet's turn-on on both edges at every corner} -100 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPGA W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l37 sig_type=std_logic lab=cA[0]}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=cA[14]}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l39 sig_type=std_logic lab=pcA[0]}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l39 sig_type=std_logic lab=pmA[0]}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPRA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l41 sig_type=std_logic lab=cA[0]}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l42 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MIGA W=1 L=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MIGA W=1.6 L=0.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l45 sig_type=std_logic lab=cA[0]}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l46 sig_type=std_logic lab=cA[14]}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l47 sig_type=std_logic lab=ncA[0]}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNRA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MNRA W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 0 {name=l49 sig_type=std_logic lab=gsA}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l50 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {Stage 0 is a NAND with RSTB: reset holds it high and stops the ring. The series switch sits under the starving unit MN0 (W=2 L=0.15, under 1 mV), so stage 0 has no extra precharged node between inverter and starving device (that node made its falling edge 0.8 ns fast)} -100 660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MRPA[14:0] W=2 L=0.44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Stage 0 is a NAND with RSTB: reset holds it high and stops the ring. The series switch sits under the starving unit MN0 (W=1.6 L=0.15, about 1 mV), so stage 0 has no extra precharged node between inverter and starving device (that node made its falling edge 0.8 ns fast)} -100 660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MRPA[14:0] W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l53 sig_type=std_logic lab=rcA[14:0]}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l54 sig_type=std_logic lab=cA[14:0]}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MRNA[14:0] W=0.7 L=0.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=MRNA[14:0] W=0.9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l57 sig_type=std_logic lab=rcA[14:0]}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l58 sig_type=std_logic lab=cA[14:0]}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l59 sig_type=std_logic lab=VSS}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 620 770 0 0 {name=l65 sig_type=std_logic lab=TA[14:0]}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l66 sig_type=std_logic lab=rcA[14:0]}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {Restorers: the ring's pfet (W=2 L=0.44) over a narrow nfet (W=0.7): threshold about 0.78 V at tt, where a stage's rising and falling outputs are equally spaced, with like drive both ways so both tap edges are delayed alike; then a minimum inverter to full-swing logic} -100 860 0 0 0.25 0.25 {}
+T {Restorers: a weak low-Vt pfet (W=0.42 L=0.5) over an nfet (W=0.9 L=0.3): its threshold follows the stages' nfet turn-on at about half slope, where rising and falling taps are evenly spaced at every corner (0.79 to 1.22 of T2/30 extracted); the pfet's long L keeps the through-current small and the nfet's short one its gate load; then a minimum inverter to full-swing logic} -100 860 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MSB0[19:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l69 sig_type=std_logic lab=SB0[19:0]}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 sig_type=std_logic lab=VBP}
@@ -143,44 +143,44 @@ C {devices/lab_pin.sym} 780 1400 0 0 {name=l94 sig_type=std_logic lab=vpcB}
 C {devices/lab_pin.sym} 820 1370 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l96 sig_type=std_logic lab=VDD}
 T {PMOS starving: 2 NMOS units (gates on the diode) feed a PMOS diode of 2 units; one PMOS unit a stage, so rise and fall are both starved at I/4 and the taps sit evenly in phase} 300 1500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPB[13:0] W=2 L=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPB[13:0] W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l97 sig_type=std_logic lab=cB[1],cB[2],cB[3],cB[4],cB[5],cB[6],cB[7],cB[8],cB[9],cB[10],cB[11],cB[12],cB[13],cB[14]}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=cB[0],cB[1],cB[2],cB[3],cB[4],cB[5],cB[6],cB[7],cB[8],cB[9],cB[10],cB[11],cB[12],cB[13]}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l99 sig_type=std_logic lab=pcB[1],pcB[2],pcB[3],pcB[4],pcB[5],pcB[6],pcB[7],pcB[8],pcB[9],pcB[10],pcB[11],pcB[12],pcB[13],pcB[14]}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l99 sig_type=std_logic lab=pmB[1],pmB[2],pmB[3],pmB[4],pmB[5],pmB[6],pmB[7],pmB[8],pmB[9],pmB[10],pmB[11],pmB[12],pmB[13],pmB[14]}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MIB[13:0] W=1 L=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MIB[13:0] W=1.6 L=0.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1570 0 0 {name=l101 sig_type=std_logic lab=cB[1],cB[2],cB[3],cB[4],cB[5],cB[6],cB[7],cB[8],cB[9],cB[10],cB[11],cB[12],cB[13],cB[14]}
 C {devices/lab_pin.sym} 180 1600 0 0 {name=l102 sig_type=std_logic lab=cB[0],cB[1],cB[2],cB[3],cB[4],cB[5],cB[6],cB[7],cB[8],cB[9],cB[10],cB[11],cB[12],cB[13]}
 C {devices/lab_pin.sym} 220 1630 0 0 {name=l103 sig_type=std_logic lab=ncB[1],ncB[2],ncB[3],ncB[4],ncB[5],ncB[6],ncB[7],ncB[8],ncB[9],ncB[10],ncB[11],ncB[12],ncB[13],ncB[14]}
 C {devices/lab_pin.sym} 220 1600 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {Ring inverters W=2/1, L=0.55: their gates and the restorer's are the stage load, f = I_st/(N C VDD); L=0.55 gives about 8.2 MHz at 10 uA. At I/4 the pfet turns on at Vin 0.76 V and the nfet at 0.71 V (little overlap, no dead band), so each stage switches at about 0.73 V} -100 1660 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPGB W=2 L=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Ring inverters W=2/1.6, L=0.2: their gates, the restorer's and the drawn wire (Cw_S, Cw_R) are the stage load, f = I_st/(N C VDD): about 8.7 MHz at 10 uA. The pull-up sits under a break-before-make switch (MPE), so a stage switches at the nfet's turn-on on both edges at every corner} -100 1660 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MPGB W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l105 sig_type=std_logic lab=cB[0]}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l106 sig_type=std_logic lab=cB[14]}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l107 sig_type=std_logic lab=pcB[0]}
+C {devices/lab_pin.sym} 20 1770 0 0 {name=l107 sig_type=std_logic lab=pmB[0]}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=MPRB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1830 0 0 {name=l109 sig_type=std_logic lab=cB[0]}
 C {devices/lab_pin.sym} 180 1800 0 0 {name=l110 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 220 1770 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1800 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MIGB W=1 L=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MIGB W=1.6 L=0.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l113 sig_type=std_logic lab=cB[0]}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l114 sig_type=std_logic lab=cB[14]}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l115 sig_type=std_logic lab=ncB[0]}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MNRB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1800 0 0 {name=MNRB W=1.6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1770 0 0 {name=l117 sig_type=std_logic lab=gsB}
 C {devices/lab_pin.sym} 580 1800 0 0 {name=l118 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 620 1830 0 0 {name=l119 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 1800 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {Stage 0 is a NAND with RSTB: reset holds it high and stops the ring. The series switch sits under the starving unit MN0 (W=2 L=0.15, under 1 mV), so stage 0 has no extra precharged node between inverter and starving device (that node made its falling edge 0.8 ns fast)} -100 1860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MRPB[14:0] W=2 L=0.44 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Stage 0 is a NAND with RSTB: reset holds it high and stops the ring. The series switch sits under the starving unit MN0 (W=1.6 L=0.15, about 1 mV), so stage 0 has no extra precharged node between inverter and starving device (that node made its falling edge 0.8 ns fast)} -100 1860 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MRPB[14:0] W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l121 sig_type=std_logic lab=rcB[14:0]}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l122 sig_type=std_logic lab=cB[14:0]}
 C {devices/lab_pin.sym} 20 1970 0 0 {name=l123 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=MRNB[14:0] W=0.7 L=0.44 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=MRNB[14:0] W=0.9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 1970 0 0 {name=l125 sig_type=std_logic lab=rcB[14:0]}
 C {devices/lab_pin.sym} 180 2000 0 0 {name=l126 sig_type=std_logic lab=cB[14:0]}
 C {devices/lab_pin.sym} 220 2030 0 0 {name=l127 sig_type=std_logic lab=VSS}
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 620 1970 0 0 {name=l133 sig_type=std_logic lab=TB[14:0]}
 C {devices/lab_pin.sym} 580 2000 0 0 {name=l134 sig_type=std_logic lab=rcB[14:0]}
 C {devices/lab_pin.sym} 620 2030 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 2000 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {Restorers: the ring's pfet (W=2 L=0.44) over a narrow nfet (W=0.7): threshold about 0.78 V at tt, where a stage's rising and falling outputs are equally spaced, with like drive both ways so both tap edges are delayed alike; then a minimum inverter to full-swing logic} -100 2060 0 0 0.25 0.25 {}
+T {Restorers: a weak low-Vt pfet (W=0.42 L=0.5) over an nfet (W=0.9 L=0.3): its threshold follows the stages' nfet turn-on at about half slope, where rising and falling taps are evenly spaced at every corner (0.79 to 1.22 of T2/30 extracted); the pfet's long L keeps the through-current small and the nfet's short one its gate load; then a minimum inverter to full-swing logic} -100 2060 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1400 0 0 0 {name=Cw_TA[14:0] m=1 value=15f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l137 sig_type=std_logic lab=TA[14:0]}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l138 sig_type=std_logic lab=VSS}
@@ -213,3 +213,41 @@ C {devices/lab_pin.sym} 820 1770 0 0 {name=l145 sig_type=std_logic lab=ncB[0]}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l146 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l147 sig_type=std_logic lab=gsB}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPEA[14:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 430 0 0 {name=lbeA1 sig_type=std_logic lab=pmA[14:0]}
+C {devices/lab_pin.sym} 980 400 0 0 {name=lbeA2 sig_type=std_logic lab=TA[11],TA[10],TA[9],TA[8],TA[7],TA[6],TA[5],TA[4],TA[3],TA[2],TA[1],TA[0],TA[14],TA[13],TA[12]}
+C {devices/lab_pin.sym} 1020 370 0 0 {name=lbeA3 sig_type=std_logic lab=pcA[14:0]}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=lbeA4 sig_type=std_logic lab=VDD}
+T {Break-before-make: stage k's pull-up is cut by tap k-3, which rises two stage delays before the stage's input does, so the falling edge never fights the starved pull-up; the rising edge still waits for the nfet to let go, so both edges switch at the nfet's turn-on and the period stays N C VDD / I_st over the corners (without it a fight on both edges made ff_1v89_125 33% slower)} 950 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPXA W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=lbxA1 sig_type=std_logic lab=pmA[2]}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=lbxA2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=lbxA3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=lbxA4 sig_type=std_logic lab=VDD}
+T {In reset the ring parks with tap 14 high, which would leave stage 2 without a pull-up: MPX ties its pull-up to VDD while RSTB is low, so every node has a defined level at release} 1150 540 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 0 0 0 {name=Cw_SA[14:0] m=1 value=4.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 -30 0 0 {name=lbwA1 sig_type=std_logic lab=cA[14:0]}
+C {devices/lab_pin.sym} 1800 30 0 0 {name=lbwA2 sig_type=std_logic lab=VSS}
+T {Drawn wire on each stage node: the extracted slice puts 6.5 fF on it (mean of 15 stages), 1.2 fF of it to its own restorer's output beside it (Cw_R) and the rest to the supplies and the neighbouring stage nodes, modelled as 4.5 fF to VSS (Cw_S); with both the schematic gives the extracted pair's f2 at tt. Both dropped once the drawing is extracted} 1750 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MPEB[14:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1630 0 0 {name=lbeB1 sig_type=std_logic lab=pmB[14:0]}
+C {devices/lab_pin.sym} 980 1600 0 0 {name=lbeB2 sig_type=std_logic lab=TB[11],TB[10],TB[9],TB[8],TB[7],TB[6],TB[5],TB[4],TB[3],TB[2],TB[1],TB[0],TB[14],TB[13],TB[12]}
+C {devices/lab_pin.sym} 1020 1570 0 0 {name=lbeB3 sig_type=std_logic lab=pcB[14:0]}
+C {devices/lab_pin.sym} 1020 1600 0 0 {name=lbeB4 sig_type=std_logic lab=VDD}
+T {Break-before-make: stage k's pull-up is cut by tap k-3, which rises two stage delays before the stage's input does, so the falling edge never fights the starved pull-up; the rising edge still waits for the nfet to let go, so both edges switch at the nfet's turn-on and the period stays N C VDD / I_st over the corners (without it a fight on both edges made ff_1v89_125 33% slower)} 950 1670 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=MPXB W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1630 0 0 {name=lbxB1 sig_type=std_logic lab=pmB[2]}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=lbxB2 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 1220 1570 0 0 {name=lbxB3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1600 0 0 {name=lbxB4 sig_type=std_logic lab=VDD}
+T {In reset the ring parks with tap 14 high, which would leave stage 2 without a pull-up: MPX ties its pull-up to VDD while RSTB is low, so every node has a defined level at release} 1150 1740 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 1200 0 0 {name=Cw_SB[14:0] m=1 value=4.5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 1170 0 0 {name=lbwB1 sig_type=std_logic lab=cB[14:0]}
+C {devices/lab_pin.sym} 1800 1230 0 0 {name=lbwB2 sig_type=std_logic lab=VSS}
+T {Drawn wire on each stage node: the extracted slice puts 6.5 fF on it (mean of 15 stages), 1.2 fF of it to its own restorer's output beside it (Cw_R) and the rest to the supplies and the neighbouring stage nodes, modelled as 4.5 fF to VSS (Cw_S); with both the schematic gives the extracted pair's f2 at tt. Both dropped once the drawing is extracted} 1750 1260 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2000 0 0 0 {name=Cw_RA[14:0] m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=lbrA1 sig_type=std_logic lab=cA[14:0]}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=lbrA2 sig_type=std_logic lab=rcA[14:0]}
+C {devices/capa.sym} 2000 1200 0 0 {name=Cw_RB[14:0] m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 1170 0 0 {name=lbrB1 sig_type=std_logic lab=cB[14:0]}
+C {devices/lab_pin.sym} 2000 1230 0 0 {name=lbrB2 sig_type=std_logic lab=rcB[14:0]}

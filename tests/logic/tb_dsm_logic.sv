@@ -19,6 +19,11 @@
 //    placed at 0.1 ns steps from 1 ns before to 3.5 ns after the rising CLK edge: one count
 //    each way, never none or two, no count change inside the window.
 //  - double AND pulses: the phase wiggles across a fold several times in a short burst.
+//  - both rings' write pulses overlapping (ring B a tenth of a stage off a tap edge of ring A,
+//    at and away from a fold), and requests placed just before the window opens (DR-15).
+//  - always: an event, once started, ends only after its request has cleared (the window never
+//    cuts it) and lasts at least its minimum hold; at the end, that events and overlapping
+//    write pulses were seen.
 //  - saturation: 3 half-cycles past each end and back: DOUT at the rail, the DAC lines at full
 //    scale, first in-range code within 1 of the phase-implied code, code monotonic.
 //  - at every sample: once settled (no fold crossing for half a ring period plus two stages and
@@ -259,6 +264,23 @@ module tb_dsm_logic;
       err($sformatf("count changed %0.2f ns after the rising CLK edge", $realtime - t_clk_rise));
   end
 
+  // An event once started is never cut (DR-15): ev falls only after the request it serves has
+  // cleared, whatever the window does.  Both rings' write pulses high together are counted.
+  integer n_ev_cut = 0, n_ev = 0, n_overlap = 0;
+  real    t_ev_rise = 0.0;
+  always @(posedge dut.ev) t_ev_rise = $realtime;
+  always @(negedge dut.ev) if (checking && RST === 1'b0) begin
+    n_ev = n_ev + 1;
+    if ($realtime - t_ev_rise < 1.4)   // four clkdlybuf4s50_1 of the minimum hold (1.52 ns here)
+      err($sformatf("an event of %0.2f ns", $realtime - t_ev_rise));
+    if (dut.req !== 1'b0) begin
+      n_ev_cut = n_ev_cut + 1;
+      err("an event ended while its request was still pending (cut by the window)");
+    end
+  end
+  always @(posedge dut.wa or posedge dut.wb) if (checking && dut.wa === 1'b1 && dut.wb === 1'b1)
+    n_overlap = n_overlap + 1;
+
   // CH: changes only just after falling CLK edges, every 4th one; CHB, GUARD, RSTB.
   integer falls_since_ch = 0;
   always @(negedge CLK) falls_since_ch = falls_since_ch + 1;
@@ -384,6 +406,32 @@ module tb_dsm_logic;
       end_case;
     end
 
+    // ---------------------------------------------------------------- overlapping writes
+    // Rings at equal frequency with ring B a tenth of a stage off a tap edge of ring A: every
+    // write pulse of one ring overlaps one of the other.  Away from a fold the two samples agree;
+    // at a fold (d near 0 or 15) they may differ, and a set wins: lead, Q5 and the code settle.
+    for (i = 0; i < 8; i = i + 1) begin
+      pd = 5.0 * (i / 2) + ((i % 2) ? 0.1 : -0.1);
+      begin_case($sformatf("write pulses of both rings overlapping, %0.1f stages", pd));
+      j = n_overlap;
+      RST_N = 1'b0; clocks(3); park_rings(pd);
+      @(negedge CLK); #(9.0 + i); RST_N = 1'b1;
+      clocks(12);
+      if (n_overlap - j < 10) err($sformatf("only %0d overlapping write pulses", n_overlap - j));
+      if ((^dut.g) !== dut.lead) err("Q5 != lead");
+      end_case;
+    end
+    slip(-1, 10); clocks(4);
+
+    // ---------------------------------------------------------------- events at the window's opening
+    // The request placed 0.05 to 0.45 ns before the rising CLK edge, fold crossings both ways: the
+    // event starts outside the window and must run to its end (the ev monitor), one count each.
+    for (i = 0; i < 5; i = i + 1) begin
+      x = -0.05 - 0.1 * i;
+      begin_case($sformatf("event started %0.2f ns before the window opens, up and down", -x));
+      fold_case(+1, x); fold_case(-1, x); end_case;
+    end
+
     // ---------------------------------------------------------------- saturation
     // Ring B 1 MHz slower, then faster: the code moves 1.9 codes a clock.  The ends are at
     // d = +60 and -60; 3 half-cycles past them is +105 and -105.
@@ -409,6 +457,11 @@ module tb_dsm_logic;
     begin_case("monitors: settled samples were checked");
     if (n_settled < 1000) err($sformatf("only %0d settled samples", n_settled));
     end_case;
+    begin_case("monitors: events checked, write pulses overlapped");
+    if (n_ev < 200) err($sformatf("only %0d events", n_ev));
+    if (n_overlap < 80) err($sformatf("only %0d overlapping write pulses", n_overlap));
+    end_case;
+    $display("events %0d (cut by the window %0d), overlapping write pulses %0d", n_ev, n_ev_cut, n_overlap);
     $display("settled samples %0d, unsettled %0d (largest distance from the phase-implied code %0d)",
              n_settled, n_unsettled, max_unsettled);
     $display("%0d passed, %0d failed", n_pass, n_fail);

@@ -55,29 +55,34 @@ run that made it. Rows not met yet stand in signoff/pending with their reasons.
 | Model SNDR, model agreement, logic benches, flow | | not built yet | signoff/pending |
 
 Block figures (schematic, `signoff sim signoff/thinring.toml BENCH --corner C`): gm's O2 path
-102 µS bounded at ±11.8 µA, O1 path 62 µA/V bounded at ±1.13 µA (gm, tt); cco2 f2 8.25 / 7.97 /
-5.50 MHz at 10 µA a ring, 1.01 / 0.85 / 0.82 MHz per µA at tt / ss_1v71_m40 / ff_1v89_125 (cco);
+102 µS bounded at ±11.8 µA, O1 path 62 µA/V bounded at ±1.13 µA (gm, tt); cco2 f2 8.77 / 8.31 /
+7.74 MHz at 10 µA a ring, 1.085 / 0.893 / 1.064 MHz per µA at tt / ss_1v71_m40 / ff_1v89_125 (cco,
+with the drawing's stage-node wire in the schematic);
 blanking window 2.12 ns and sampling 1.49 ns after CLK at tt, 1.59 and 1.24 ns at ss_1v71_m40
 (logic_gate). make mc at tt (30 samples, seeds 1 to 30): cco1's offset 0.256% FS referred to the
 input (review limit 0.25% FS), gm's chopped residual 1.64% FS, DAC INL 0.017 and DNL 0.021 code.
-The detector logic's Icarus bench: 226 passed, 0 failed (`make test-logic`); the mapped logic is
-224 kit cells, 3,086 transistors.
+The detector logic's Icarus bench: 240 passed, 0 failed (`make test-logic`); the mapped logic is
+230 kit cells, 3,132 transistors.
 
 ## The drawn CCO pair
 
 ![cco2 layout](doc/cco2_layout.png)
 
-layout/cco2.tcl draws cco2 with Magic's sky130 device generators: each ring a row of 21 slices
-with its stages interleaved (every stage drives a stage two slices away), ring B a copy of ring A
-beside it in the same orientation, every tap leaving on a metal3 wire of the same length, and the
-80 unit current sources in two common-centroid row pairs with a dummy column at each end
-(26,116 µm²). `make core` draws it, runs Magic's DRC (0 errors), netgen LVS against the xschem
-netlist (circuits match uniquely), extracts it with capacitance only and reruns the cco bench;
-`signoff run signoff/cco2.toml` does the same as the sign-off of kind analog, with the layout fault
-`cco2_source_via` (a missing via on the sources' drains, which LVS catches). Extracted, the pair
-runs at 4.77 MHz at tt where the schematic runs at 8.25 MHz: the drawing puts about 8 fF of wire on
-every stage node, where a stage switches about 10 fF (doc/failures.md). Until it is compacted the
-models configuration simulates cco2's schematic (signoff/pending).
+layout/cco2.tcl draws cco2 with Magic's sky130 device generators: each ring a row of compact
+slices 4.2 µm apart, interleaved in the order 0 14 1 13 ... 7 so that every stage drives a stage
+at most two slices away, each slice a column of small devices joined by local interconnect, the
+starving devices in two rows above and two below, ring B a copy of ring A in the same
+orientation, taps leaving on metal2 lines of one length, and the 80 unit current sources in
+common-centroid row pairs with dummy columns (23,921 µm²). `make core` draws it, runs Magic's
+DRC (0 errors), netgen LVS against the xschem netlist (circuits match uniquely), extracts it with
+capacitance only and reruns the cco bench; `signoff run signoff/cco2.toml` does the same as the
+sign-off of kind analog, with the layout fault `cco2_source_via` (a missing via on the sources'
+drains, which LVS catches). Extracted, the pair runs at 8.73 / 8.12 / 7.78 MHz at tt /
+ss_1v71_m40 / ff_1v89_125 (1.03 / 0.80 / 1.04 MHz per µA, taps 0.86 to 1.21 of T2/30), against
+8.77 / 8.31 / 7.74 MHz on the schematic, which carries 5.7 fF of estimated wire on each stage
+node (the drawing has about 6.5 fF); but its ring mismatch over 30 samples is 3.36% (3.07 / -3.36% about the mean) against the
+3% row (2.46% on the schematic), so the models configuration still simulates cco2's schematic
+(signoff/pending, doc/failures.md).
 
 ## State of the design
 

@@ -301,3 +301,93 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   guard_gain deck); nor the loop model, whose idle code averages 63.5 with and without the input
   nodes' lag. Still to look at: the DAC lines switching about 3 ns into the integrating half
   period, and the two rings of cco2 pulling each other through the guard's short of O2P and O2N.
+
+## Both edges of every stage fought at the hot fast corner (cco2, schematic, ff_1v89_125; DR-26)
+- Seen: on its own 10 uA ring A ran at 5.50 MHz at ff_1v89_125 against 8.26 MHz at tt (cco bench),
+  so the loop could not slew there and the detector slipped (epd bench, 9 slips at ff).
+- Cause, from a short deck with stage 5's nodes saved (stage node, its pc and nc nodes, the
+  restorer's output; build/ringwork, diag decks): each stage's inverter pfet and nfet both carry
+  their starved I/4 over an input range of about 0.6 V at ff_1v89_125 (about 0.05 V at tt), so
+  on both edges the turning-on side fights the holding side while the slow input crosses that
+  range, and the output waits: the stage node sat near 0 V for about 4 ns while its input fell
+  from 1.0 to 0.5 V with the nfet's nc node lifted to 0.06 V. The supply charge per ring cycle
+  was 2.65 pC at ff_1v89_125 against 1.16 pC at tt. The starving devices stay saturated at the
+  edge (pc down to 1.24 V, nc up to 0.06 V with I/4 flowing), leakage is far below I/4, and VBP
+  gives the same 10 uA (the bench's bias): the bias block is not the cause.
+- Fix: a break-before-make pfet in each stage's pull-up (W=0.42 L=0.15), gated by tap k-3, which
+  rises two stage delays before the stage's input: the falling edge no longer fights, the rising
+  edge still waits for the nfet to let go, so both edges switch at the nfet's turn-on and the
+  period stays about N C VDD / I_st. Stage 2's pull-up would be cut in reset (the parked ring
+  has tap 14 high): a pfet on RSTB ties its pm node to VDD while reset is held. The restorer
+  moved to a weak low-Vt pfet over an nfet, whose threshold follows the nfet turn-on so that
+  the taps stay even at every corner. Schematic with the drawn wire (cco bench, `signoff sim
+  signoff/thinring.toml cco`): f2 8.77 / 8.31 / 7.74 MHz, 1.08 / 0.89 / 1.06 MHz per uA, taps
+  0.99 to 1.03 / 0.97 to 1.04 / 0.77 to 1.23 of T2/30 at tt / ss_1v71_m40 / ff_1v89_125 (was
+  8.26 / 7.96 / 5.50 MHz); ring_mismatch 2.46% (30 samples, tt). Still open: the gain per uA at
+  ss_1v71_m40 is 18% under tt's on the schematic and 23% extracted.
+
+## The drawn pair redrawn compact: 6.5 fF a stage node, not 2 to 3 (cco2, extracted, tt)
+- Seen: the first compact slices (devices stacked in one column, guard rings overlapping) failed
+  Magic's DRC: a guard ring may not partially overlap another subcell's; with the rings 0.3 um
+  apart the first extraction gave 7.3 fF of wire on each stage node, 1.5 fF of it to the
+  restorer's output line beside it, and f2 5.86 MHz where the schematic with a 2.5 fF estimate
+  gave 8.7 MHz (cco bench, `signoff sim signoff/cco2.toml cco`).
+- Cause: the stage node runs the whole height of the ring pair and both restorer gates (about
+  12 um, across the middle channel of links), beside the restorer's output line and the
+  stage's own input line, and the restorer nfet (W=1.2 L=0.6) was a gate load as large as the
+  ring pair's.
+- Fix, in part: the stage node's line 0.15 um further from the restorer's output (coupling 1.5
+  to 1.2 fF), the restorer nfet W=0.9 L=0.3 (a like strength at about a third of the gate), the
+  ring pair at L=0.2, and the schematic carries the drawing's wire as Cw_S (4.5 fF to VSS) and
+  Cw_R (1.2 fF to the restorer's output), which gives the extracted f2 at tt within 1%. Open: 2
+  to 3 fF a node needs the restorer beside the ring pair rather than above and below it.
+  Extracted (`signoff sim signoff/cco2.toml cco`): f2 8.73 / 8.12 / 7.78 MHz, 1.03 / 0.80 / 1.04
+  MHz per uA, taps 0.86 to 1.21 / 0.90 to 1.17 / 0.79 to 1.21 at tt / ss_1v71_m40 / ff_1v89_125;
+  DRC 0, LVS match, the layout fault caught. Open: ring_mismatch on the extracted pair is -3.36 /
+  +3.07% (mean -/+ 3 sigma, sigma 1.07%, 30 samples, tt) against 2.46% on the schematic; the
+  pfet starving path's two-unit mirrors (MF, MPD) are its largest term by estimate.
+
+## Events cut short, by the window and by runt requests (detector, epd bench; DR-15)
+- Seen: the narrowest event on the count's clock was 0.11 ns at tt and 0.29 ns at ss_1v71_m40
+  (epd bench in the CI check): an event that began just before the window opened was cut when
+  it opened. With a holding term (ev = req AND (outside the window OR ev)) the epd bench still
+  gave 0.22 ns at tt and 0.23 ns at ss_1v71_m40 (hand runs of the epd bench, schematic, 0.2 ns step),
+  each at a fold: both rings' tap 10 edges 0.01 to 0.04 ns apart, both write pulses high
+  together, and a second event 2 to 3 ns after the runt.
+- Cause: the window gated a level, so it could end an event it had not started; and at a fold
+  a lead flop that took coincident edges may still be resolving when its write opens, so lead
+  changes inside the write and the request it makes is itself a runt, which the holding term
+  follows.
+- Fix: the holding term (the window defers an event, never shortens one) and a minimum width:
+  ev = hold OR (ev AND NOT evd), evd being ev through four clkdlybuf4s50_1, so a runt request
+  gives a whole event and the next request undoes it if lead went back. The Icarus bench checks
+  that an event ends only after its request has cleared and lasts its minimum hold (its monitor
+  fails the earlier logic in 4 cases). Events of served requests: 1.56 ns and more at tt, 2.05 ns
+  and more at ss_1v71_m40 on the epd bench before the minimum hold was added; with it, 2.25 /
+  3.39 / 1.84 ns at tt / ss_1v71_m40 / ff_1v89_125 on short runs of the bench's first case
+  (0 to 420, 420 and 960 ns; the tt runt at 302.9 ns and the ss one at 276.9 ns are gone). The
+  whole epd bench has not been rerun with the minimum hold.
+
+## Detector slips at ff_1v89_125, continuous full slew (epd bench; DR-19, DR-21)
+- Seen: 9 slips at ff_1v89_125 (CI check): 8 in the continuous case, all from 833 ns on, where
+  the count stayed one half-cycle high (code 28 for 2, then 14 to 19 for 0). A short deck of that
+  case (0 to 960 ns, taps, lead flops, parities, chain ends, lead, req, ev, Gray bits saved;
+  hand run) repeats it: at 793.76 ns the event rose but no Gray bit toggled, so the request
+  stayed and ev stayed high for 38 ns. The count flop's D had been steady for 10 ns; in one
+  accepted 0.2 ns time step the write pulse, lead, req, ev and the flop's clock all switched, its
+  master node fell from 1.87 to -0.13 V and a node of its keeper reached -1.48 V. The same deck
+  with `.option bypass=0` (all else equal) had no event without a count change.
+- Cause: a simulation artefact of `.option bypass=1` on the epd bench, not the logic: the
+  flop's master flipped with its data steady. Bypass is not "no tolerance change" here.
+  The epd, step, ramp and overload benches now run with bypass=0; the block benches keep bypass=1,
+  not yet compared (signoff/pending). With the new write path no event on
+  the whole epd bench lasted over 3.4 ns at any corner, so none went without a count change.
+- The one slip left (ff_1v89_125, continuous case, sample 7: code 100 against 88.7 by the post's
+  phase, 91.7 by a count of all 30 taps' edges) is a late clock, not a lost fold: ring A had
+  nearly stopped (half-periods 180 to 212 ns at 10 uA less 10.6 uA, f2 5.5 MHz at this corner),
+  so only ring B's tap edges, 9.8 ns apart, update lead; the fold crossed at about 636 ns, ring
+  B's next edge came at 643.4 ns and its write 3.4 ns later, just after the sampling edge, and a
+  stale Q5 reads 1 + 2x the distance past the fold. The post's phase, interpolated between ring
+  A's tap 0 edges 200 ns apart while A slows by 15% a half-cycle, adds about 3 codes. This is
+  DR-21's rule at 1.25 x |df|max with ff's low f2 (the loop model tracks 13.0 MHz there); it
+  needs f2 held over the corners (cco2) or lead from more taps, not a change in the write path.

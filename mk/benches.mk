@@ -7,10 +7,11 @@ typ: all
 	$(PY) scripts/ramp_bench.py --local --table
 
 # The ramp and the step at one corner of the locked table, through signoff's corner set-up (the
-# ramp whole, from the long benches' configuration: about 2.7 hours a corner).
+# ramp and the step whole, from the long benches' configuration: about 2.7 hours and over
+# 1.5 hours a corner).
 corner: all
 	signoff sim benches/long.toml ramp_long --corner $(C) --out build/corner/$(C)/ramp
-	signoff sim $(SIGNOFF_CONFIG) step --corner $(C) --out build/corner/$(C)/step
+	signoff sim benches/long.toml step_long --corner $(C) --out build/corner/$(C)/step
 
 # DR-2: the ramp once more with 100 Ohm input sources instead of 1 kOhm, at typical.
 ramp-100ohm: all

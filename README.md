@@ -44,14 +44,14 @@ run that made it. Rows not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| Ramp error, typical and every corner (ramp_typ, ramp) | ≤ 2% FS | not measured: on this design the whole-circuit ramp needs about 2.5 hours a corner at default tolerances, more than CI allows, and is stopped at 60 minutes; loop model 1.52 / 1.49 / 4.08% FS at tt / ss_1v71_m40 / ff_1v89_125 | model (`python3 model/thinring_model.py`, with gm's O2 bound 12 µA and pwmdac 5 µA); CI record below |
-| Step to +90% FS at clock 24 (step) | ≤ 2% FS | 14.6 (tt), 9.6 (ss_1v71_m40), 3.78 (ff_1v89_125) % FS: unmet at every corner; at tt a fold error right after the step, at ss an overshoot to full scale, at ff a slew of 4 to 5 codes a clock (loop model 0.16 / 0.24 / 3.70% FS) | schematic, step bench in `signoff run` (CI record below); default tolerances with a 1 ns step, not validated (DR-22) |
-| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | 11.2 (tt), 0.20 (ss_1v71_m40), 3.15 (ff_1v89_125) % FS: met at ss only; single-sample spikes at tt, an offset of about 2 codes at ff | schematic, same runs |
-| Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 0 (tt, 17.45 MHz of ring difference applied), 0 (ss_1v71_m40, 14.6 MHz), 9 (ff_1v89_125, 15.8 MHz: 8 in the continuous full-slew case): unmet at ff; 13 / 10 / 15 late clocks (2 to 8 codes off) | schematic, epd bench in `signoff run` (default tolerances, 0.2 ns step) |
-| Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | 0.943 to 1.064 (tt), 0.983 to 1.049 (ss_1v71_m40), 0.957 to 1.051 (ff_1v89_125); 0.877 to 1.127 over 30 mismatch samples at tt | schematic, cco bench (`signoff sim ... cco --corner C`) |
+| Ramp error, typical and every corner (ramp_typ, ramp) | ≤ 2% FS | not measured: at the validated setting (0.2 ns step, bypass=0) the whole-circuit ramp needs about 2.7 hours a corner, more than CI allows; loop model 1.52 / 1.49 / 4.08% FS at tt / ss_1v71_m40 / ff_1v89_125 before the rings' input-node lag was known | model (`python3 model/thinring_model.py`, gm's O2 bound 12 µA, pwmdac 5 µA); `make corner` runs the ramp whole |
+| Step to +90% FS at clock 24 (step) | ≤ 2% FS | no figure on this design (the step bench did not end within 90 minutes at the validated setting in the CI check); previous design at tt: 1.14% FS, settled at clock 16 | previous design: schematic, step deck at tt, 0.2 ns step, hand run (build/zi/step02); loop model with the input-node lag 1.54 / 2.72 / 1.54% FS |
+| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | no figure on this design (as step); previous design at tt: 2.17% FS (the code sits 1.5 codes below mid-scale) | same hand run |
+| Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 1 at ff_1v89_125 (continuous case at 21.2 MHz applied; 0 in the gated, reversal, dither and sweep cases); tt and ss_1v71_m40 did not end within 100 minutes; previous logic 0 / 0 / 9 | schematic, epd bench in the clean-clone CI check (0.2 ns step, bypass=0) |
+| Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | 0.989 to 1.032 (tt), 0.969 to 1.045 (ss_1v71_m40), 0.773 to 1.234 (ff_1v89_125: rising and falling intervals alternate 3.3 and 5.2 ns) | schematic with the drawing's wire, cco bench in the clean-clone CI check |
 | Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.5 (tt), 19.5 (ss_1v71_m40), 24.9 (ff_1v89_125) µV, an estimate from .noise | schematic, noise bench in `signoff run` (CI record below) |
-| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | 2.63% (σ 0.876%, 30 samples) on the schematic; 3.02% on the extracted pair (pending: the drawn pair is too slow) | schematic and extracted, `signoff sim ... cco --corner tt --samples 30` |
-| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | not measured: the ramp bench that measures it does not finish in CI (above); 0.359 mW on the first cut | CI record below |
+| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | 2.46% (30 samples) on the schematic with the drawing's wire; 3.36% on the extracted pair (pending) | schematic: `signoff sim ... cco --corner tt --samples 30`; extracted: the same with cco2's layout key |
+| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | not measured: the ramp bench that measures it does not finish in CI (above); 0.359 mW on the first cut | first cut, ramp bench |
 | Model SNDR, model agreement, logic benches, flow | | not built yet | signoff/pending |
 
 Block figures (schematic, `signoff sim signoff/thinring.toml BENCH --corner C`): gm's O2 path
@@ -86,26 +86,25 @@ node (the drawing has about 6.5 fF); but its ring mismatch over 30 samples is 3.
 
 ## State of the design
 
-The second whole-circuit cut. What changed from the first (doc/failures.md has each cause):
+The third whole-circuit cut. What changed from the second (doc/failures.md has each cause):
 
-- The extended-phase detector's lead is taken at the edges of taps 0, 5 and 10 of both rings and
-  written into a latch a fixed eleven delay cells (about 4.3 ns at tt) after each edge, the same
-  for both rings, so that the newest sample wins; the count's event lasts about 2 ns unless the window's opening cuts it; the
-  sampling edge moved to about 1.5 ns (1.24 ns at ss_1v71_m40, DR-10). The loop model with the
-  detector's timing tracks 18.75 / 17.75 / 13.0 MHz of ring difference at tt / ss_1v71_m40 /
-  ff_1v89_125 with this lead, against 5.5 / 5.25 / 3.75 MHz for the first cut's.
-- cco2's stage: the taps are evenly spaced (every interval within 0.94 to 1.06 of T2/30).
-- gm's feed-forward path has a 12 µA tail and pwmdac 5 µA, chosen with the loop model and each
-  corner's measured block numbers for the step's slew (DR-26).
-- cco2 is drawn (DRC-clean, LVS-matched) but, extracted, runs at about half the schematic's
-  frequency; the models configuration still simulates its schematic.
+- Simulator settings: every bench that holds the detector runs at default tolerances with a
+  0.2 ns step and no device bypass (bypass=0). The 1 ns step had invented the whole-circuit
+  step's fold error at tt (14.6% FS against 1.14% FS at 0.2 ns on the previous design), and
+  bypass=1 let a count flop ignore its clock at ff_1v89_125.
+- The guard's short of the rings' input nodes was found to throw away their charge every period:
+  the O1 path passes about a fifth of its drive to cco1, the O2 path about 0.7 of its drive to
+  cco2 (guard_gain deck, `make guard-gain`); the loop model carries the lag. Not yet fixed.
+- cco2: a break-before-make pull-up holds f2 at ff_1v89_125 (7.74 MHz against 5.50), and the pair
+  is redrawn compact (extracted f2 within 0.5% of the schematic at tt; its extracted mismatch,
+  3.36%, is still over the 3% row).
+- The detector's count event is never cut by the window and lasts at least about 1.8 ns; lead's
+  retiming is 3.2 ns or more at every corner.
 
-What is still wrong: at ff_1v89_125 the loop is too slow with any feed-forward bound (f2 falls to
-about 6.5 MHz and the first integrator's gain to 40% of tt's; model and transistors agree on a
-step error near 3.8% FS there); the whole-circuit step at tt, with a 1 ns step that the settings
-comparison rejects, shows single-sample spikes and a fold error; the ramp is too costly to run in
-CI; the model, the logic's cocotb bench and flow, and the datasheet are not built
-(signoff/pending).
+What is still wrong: at the validated setting the whole-circuit step and ramp take longer than
+CI allows, so their rows have no figure on this design; the guard's charge loss; the zero-input
+offset of about 1.5 codes at tt; cco2's extracted mismatch; the model, the logic's cocotb bench
+and flow, and the datasheet are not built (signoff/pending).
 
 Use: hold RST_N low for at least 2 µs after the supply is up (the bias and the parked summing
 nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the code sampled about
@@ -138,13 +137,10 @@ in signoff/ (signoff/thinring.toml, kind models, for the whole circuit; signoff/
 analog, for the drawn pair). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every item that failed stands in signoff/pending, which CI prints.
 
-The clean-clone `.ci/run` of this state with an empty HOME (8 cores) took 6040 s: 123 tests
-passed; signoff/cco2.toml ended SIGNOFF OPEN (DRC, LVS, extraction, lock and the layout fault
-pass; the extracted f2 row is pending); signoff/thinring.toml ended SIGNOFF FAIL only because the
-ramp bench, stopped after 100 minutes at each corner, left the power row without a value. Since
-then the ramp is stopped at 60 minutes in CI and power stands in signoff/pending with the ramp's
-rows, signoff runs one job more than the cores so that the detector bench starts beside the
-whole-circuit benches (CI then about 95 minutes by the same runs' times), and the step bench
-may take 90 minutes; the run was not repeated after these changes. Bench times in that run
-(ngspice, single-threaded): epd 3769 / 3931 / about 3500 s, step 3393 / 3830 / 2747 s at tt /
-ss_1v71_m40 / ff_1v89_125. `make typ` runs the ramp at tt without a limit (about 2.5 hours).
+The clean-clone `.ci/run` of the committed design with an empty HOME (8 cores), started at
+08:42 UTC: 124 tests passed; signoff/cco2.toml SIGNOFF PASS (DRC, LVS, extraction, the f2 row on
+the extracted pair, lock, the layout fault); signoff/thinring.toml: the step and ramp benches and the detector bench at tt and ss_1v71_m40 stopped at their limits, the detector bench at ff_1v89_125 read 1 slip (see the table), the other rows as in the table; the verdict was not yet printed when this was written. In that run the step
+bench did not end within 90 minutes at any corner and the detector bench took 93 minutes at ff_1v89_125 and more than 100 at tt and ss_1v71_m40; since then
+the ramp is stopped after 2 minutes, the step after 45 and the detector bench after 95, so that CI
+ends within its two hours (not rerun after this change).
+`make typ` runs the ramp at tt without a limit (about 2.7 hours).

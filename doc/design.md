@@ -95,6 +95,14 @@ full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
   so its rows stay open there (signoff/pending).
 - cco2: f2 ≈ 9.4 MHz per ring at tt, 8.9 at ss_1v71_m40, 6.5 at ff_1v89_125 (freq bench, before
   the O2 and pwmdac change, which keeps each ring's mean current); 0.99, 0.80 and 0.79 MHz per uA.
+  Since then the stage has a break-before-make pull-up and carries the drawing's wire: 8.77 /
+  8.31 / 7.74 MHz at 10 uA a ring and 1.085 / 0.893 / 1.064 MHz per uA at tt / ss_1v71_m40 /
+  ff_1v89_125 (cco bench); the freq bench and the model's corner numbers are not rerun with it.
+- The rings' input nodes: the guard's short resets O1P/O1N and O2P/O2N every period, and the
+  rings follow their input nodes with time constants of about 95 ns (cco1) and 14 ns (cco2), so
+  the O1 path passes about 0.195 and the O2 path about 0.70 of the figures above (guard_gain
+  deck at tt, `make guard-gain`; doc/failures.md). The loop model takes these as --tau1 and
+  --tau2; with them its step reads 1.54 / 2.72 / 1.54% FS at tt / ss_1v71_m40 / ff_1v89_125.
 - cco1: f1 ≈ 1.07 MHz per ring at tt, N = 5: 2N·f1 = 10.7 MHz, between multiples of f_CH;
   f1/f_CH = 0.53, f2/f_CLK = 0.565, f2/f1 = 8.5: the nearest ratio p/q with p, q ≤ 6 is 5.9% away
   (f2/f_CLK from 3/5) at tt (DR-4); the corners are not run yet.

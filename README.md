@@ -139,8 +139,8 @@ that every item that failed stands in signoff/pending, which CI prints.
 
 The clean-clone `.ci/run` of the committed design with an empty HOME (8 cores), started at
 08:42 UTC: 124 tests passed; signoff/cco2.toml SIGNOFF PASS (DRC, LVS, extraction, the f2 row on
-the extracted pair, lock, the layout fault); signoff/thinring.toml: the step and ramp benches and the detector bench at tt and ss_1v71_m40 stopped at their limits, the detector bench at ff_1v89_125 read 1 slip (see the table), the other rows as in the table; the verdict was not yet printed when this was written. In that run the step
+the extracted pair, lock, the layout fault); signoff/thinring.toml: the step and ramp benches and the detector bench at tt and ss_1v71_m40 stopped at their limits, the detector bench at ff_1v89_125 read 1 slip (see the table), the other rows as in the table; SIGNOFF OPEN (every failing item on signoff/pending); the whole run took 7086 s. In that run the step
 bench did not end within 90 minutes at any corner and the detector bench took 93 minutes at ff_1v89_125 and more than 100 at tt and ss_1v71_m40; since then
-the ramp is stopped after 2 minutes, the step after 45 and the detector bench after 95, so that CI
+the ramp is stopped after 2 minutes, the step after 45 and the detector bench after 90, so that CI
 ends within its two hours (not rerun after this change).
 `make typ` runs the ramp at tt without a limit (about 2.7 hours).

@@ -27,7 +27,7 @@ doc/design_review.rst.
 | DR-17 | idle code off mid-scale, slips at zero input | the stale-Q5 cause of DR-21 removed (lead from both rings' taps 0, 5, 10, written in sample order) | epd bench's dither case about 63|64 with the guard; step bench's start-up row; `make startup` | dither about 63|64 with the guard: 0 slips, 0 late clocks, 1.74 / 2.36 code p-p at tt / ss_1v71_m40 for ±2 codes applied (no dead zone) (schematic, epd bench in the CI check); start-up: 11.2 / 0.20 / 3.15% FS at tt / ss_1v71_m40 / ff_1v89_125 (step bench in the CI check, 1 ns step, not validated): single-sample spikes at tt, an offset of about 2 codes at ff; `make startup` not rerun on this detector |
 | DR-18 | the loop model's detector was ideal | model/thinring_model.py carries lead's taps and rings, its retiming, the window, the Gray count and clamp, the guard and the tap spacing | the model's epd cases and ramp and step beside the transistor figures | model: detector as built tracks 18.75 / 17.75 / 13.0 MHz at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --epd --corner C`); model agreement on the ramp not built yet (pending) |
 | DR-19 | a functional logic bench cannot see races | the detector is accepted on transistors | epd bench at every corner in CI, row epd_slips = 0 | 1 slip at ff_1v89_125 (continuous case, 21.2 MHz applied), 0 in its other cases; tt and ss_1v71_m40 did not end within 100 minutes (schematic, epd bench in the clean-clone CI check, 0.2 ns step, bypass=0); the previous logic's 9 slips at ff were 8 bypass artefacts and 1 late clock |
-| DR-20 | simulation cost against fidelity | the whole-circuit benches at 0.2 ns (1.1 to 1.3 times the 1 ns cost, not 2.3 as first thought); only DOUT, CLK, supplies saved; the ramp stopped after 10 minutes in CI, whole in `make corner` | wall times printed by each whole-circuit bench | clean-clone CI check: the step bench did not end within 90 minutes at any corner at the validated setting, the epd bench took 93 minutes at ff_1v89_125 and more than 100 at tt and ss_1v71_m40 (bypass=0 costs 1.18 times, the 0.2 ns step 1.1 to 1.3 times); the ramp needs about 2.7 hours a corner; CI took 7086 s of its 7200; it now stops the ramp after 2 minutes, the step after 45 and the detector bench after 90 |
+| DR-20 | simulation cost against fidelity | the whole-circuit benches at 0.2 ns (1.1 to 1.3 times the 1 ns cost, not 2.3 as first thought); only DOUT, CLK, supplies saved; the ramp stopped after 2 minutes in CI, whole in `make corner` | wall times printed by each whole-circuit bench | clean-clone CI check: the step bench did not end within 90 minutes at any corner at the validated setting, the epd bench took 93 minutes at ff_1v89_125 and more than 100 at tt and ss_1v71_m40 (bypass=0 costs 1.18 times, the 0.2 ns step 1.1 to 1.3 times); the ramp needs about 2.7 hours a corner; CI took 7086 s of its 7200; it now stops the ramp after 2 minutes, the step after 45 and the detector bench after 90 |
 | DR-21 | lead updated too rarely for the loop's slew | lead from taps 0, 5 and 10 of both rings, each sample written a fixed 4.3 ns later; at tt the fast ring's six edges a cycle bound the update at T_fast/6 | loop model's lead rule and epd cases; epd bench at 1.25 x (gm's O2 bound + pwmdac) in both signs, continuous and gated | model: 18.75 / 17.75 / 13.0 MHz tracked at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --corner C --epd`), so ff's 15.8 MHz was expected to slip; transistors: 0 / 0 / 9 slips (epd bench, CI check) |
 | DR-22 | "same codes" cannot be the settings test | comparison by tolerance: every sample within 1 code, same slips and late clocks, 8-cycle averages within 0.1 code (scripts/compare_runs.py, with tests) | that comparison on the epd bench at tt | epd bench at tt: a 1 ns step rejected on the first three-tap detector (27 slips, 14 late clocks against 0 and 3) and on the reworked one (4 slips, 22 late clocks against 0 and 10; worst sample 31 codes, worst 8-cycle average 12.5 codes apart); relaxed settings rejected (37, 19); so every bench with the detector runs at the reference setting itself (0.2 ns, default tolerances, bypass=0), which needs no comparison; the 16-clock comparisons on the whole circuit were not run (schematic) |
 | DR-23 | the corners closed without the model | the loop model with each corner's measured block numbers (gm, cco2, pwmdac, cco1, summing node) chose gm's O2 bound and pwmdac's current | model step and ramp per corner beside the transistor figures | model (12 uA, 5 uA): ramp 1.52 / 1.49 / 4.08% FS, step 0.16 / 0.24 / 3.70% FS at tt / ss_1v71_m40 / ff_1v89_125; transistors: step 14.6 / 9.6 / 3.78% FS at tt / ss_1v71_m40 / ff_1v89_125 (schematic, step bench in the CI check, 1 ns step, not validated); the ramp is not measured (too costly for CI) |

@@ -87,22 +87,27 @@ Cchb chb 0 20f
 Cg guard 0 20f
 Cgb guardb 0 20f
 
-.option bypass=1 klu
+.option bypass=0 klu
 .tran 0.1n 700n
 .save v(clk) v(dp13) v(dn13) v(xlogic.clkn) v(xlogic.clkd) v(xlogic.sclk) i(Vdd)
 
 * rising edge 6 of CLK, at 385 ns: window from clkn falling to clkd rising, sampling edge,
-* the first DAC line that takes the new sample (line 13 rises, its DN falls)
+* the first DAC line that takes the new sample (line 13 rises, its DN falls); the sampling
+* clock's low pulse before that edge and high pulse after it (DR-15)
 .meas tran t_clk  when v(clk)={vdd/2} rise=1 td=380n
 .meas tran t_open when v(xlogic.clkn)={vdd/2} fall=1 td=380n
 .meas tran t_shut when v(xlogic.clkd)={vdd/2} rise=1 td=380n
 .meas tran t_smp  when v(xlogic.sclk)={vdd/2} rise=1 td=380n
+.meas tran t_sfa  when v(xlogic.sclk)={vdd/2} fall=1 td=340n
+.meas tran t_sfb  when v(xlogic.sclk)={vdd/2} fall=1 td=390n
 .meas tran t_dp   when v(dp13)={vdd/2} rise=1 td=380n
 .meas tran t_dn   when v(dn13)={vdd/2} fall=1 td=380n
 * supply current over four clocks after reset (rings running, no CH edge)
 .meas tran i_avg  avg i(Vdd) from=385n to=635n
 .meas tran window_ns   param='(t_shut - t_open) * 1e9'
 .meas tran sample_ns   param='(t_smp - t_clk) * 1e9'
+.meas tran sclk_low_ns  param='(t_smp - t_sfa) * 1e9'
+.meas tran sclk_high_ns param='(t_sfb - t_smp) * 1e9'
 .meas tran dp_delay_ns param='(t_dp - t_clk) * 1e9'
 .meas tran dn_skew_ns  param='(t_dn - t_dp) * 1e9'
 .meas tran idd_ua      param='-i_avg * 1e6'

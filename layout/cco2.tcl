@@ -13,15 +13,18 @@
 #     channel): 6.5 fF of wire a node, 1.2 fF of it to the restorer's output (extracted, tt);
 #   - the starving pfets sit in two rows above the slices and the starving nfets in two rows below
 #     (even slots in the rows nearer the slices), each with a drain strip on its slot's pc or nc
-#     line; the mirrors (O2x diodes, the pfet diode and its feed) and dummies take four slots at
-#     each end of the rows; vpc and vn run on metal3 rails beside the rows, VDD and VSS on metal1;
+#     line; the mirrors (4 O2x diode units, 4 feed units under the 4 pfet diode units) and dummies
+#     take five slots at each end of the rows, placed symmetrically about the ring's centre (diodes
+#     at slots -4 -2 16 18, feeds at -3 -1 15 17); vpc and vn run on metal3 rails beside the rows,
+#     VDD and VSS on metal1;
 #   - the top channel carries the break-before-make links (tap k-3 to stage k) and RSTB on metal3,
 #     the bottom channel RSTB and stage 0's gs jog; no metal3 runs through a slice;
 #   - ring B is ring A's copy to its right, in the same orientation; every tap leaves its slice
 #     straight down on a metal2 line of one length, labelled at its end;
-#   - the 80 unit current sources (W=2 L=4) of both rings sit left of the rings as two row pairs,
-#     interleaved A B B A ... in the first and B A A B ... in the second (common centroid in x and
-#     y), with a dummy column at each end of each row pair; metal3 risers between the sources and
+#   - the 180 unit current sources (W=2 L=4, 30 stacks of 3 a ring) sit left of the rings as two
+#     row pairs of 30 stacks, interleaved A B B A ... in the first and B A A B ... in the second
+#     (common centroid in x and y), with a dummy column at each end of each row pair; metal3
+#     risers between the sources and
 #     the rings carry VDD, VSS, VBP, O2N and O2P and hold their port labels.
 
 set out [expr {[info exists env(CORE_DIR)] ? $env(CORE_DIR) : "build/core"}]
@@ -296,7 +299,7 @@ proc stage {R k x0} {
 # Slots are P apart; the 15 stages take slots 0..14 in the order 0 14 1 13 ... 7 (every stage drives
 # the stage two slots on; none runs back across the ring). Starving pfets sit in two rows above the
 # slices (even slots in the lower row, odd in the upper), starving nfets in two rows below, each with
-# its drain strip on the slot's pc or nc line; the mirrors and dummies take slots -4..-1 and 15..18.
+# its drain strip on the slot's pc or nc line; the mirrors and dummies take slots -5..-1 and 15..19.
 set ORDER {0 14 1 13 2 12 3 11 4 10 5 9 6 8 7}
 set NE 8
 set E_Y0 0.9
@@ -405,8 +408,8 @@ proc ring {R x0} {
     via1 $xs [tY MN${R}0 D] v
     m2v $xs [tY MN${R}0 D] $Y_GS
     # mirrors and dummies
-    foreach {s pk nk} {-4 dummy dummy  -3 dummy diode  -2 diode feed  -1 dummy diode
-                       15 dummy diode  16 diode feed  17 dummy diode  18 dummy dummy} {
+    foreach {s pk nk} {-5 dummy dummy  -4 dummy diode  -3 diode feed  -2 dummy diode  -1 diode feed
+                       15 diode feed  16 dummy diode  17 diode feed  18 dummy diode  19 dummy dummy} {
         set x [expr {$x0 + $s * $P}]
         set odd [expr {($s + 4) % 2}]
         biasp MQP$R$s $pk $x [expr {$odd ? $P2_C : $P1_C}]
@@ -417,12 +420,12 @@ proc ring {R x0} {
             foreach y $RAIL_VPC { via2 [expr {$x + 1.0}] $y }
         }
     }
-    set xl [expr {$x0 - 4 * $P + 0.2}]
-    set xr [expr {$x0 + 18 * $P + 8.0}]
+    set xl [expr {$x0 - 5 * $P + 0.2}]
+    set xr [expr {$x0 + 19 * $P + 8.0}]
     # vpc rails (metal3) and their gate/diode drops; vn rails (metal3) likewise
     foreach y $RAIL_VPC { m3h $xl $xr $y 0.5 }
     foreach y $RAIL_VN  { m3h $xl $xr $y 0.5 }
-    for {set s -4} {$s <= 18} {incr s} {
+    for {set s -5} {$s <= 19} {incr s} {
         set x [expr {$x0 + $s * $P}]
         set odd [expr {($s + 4) % 2}]
         if {$s >= 0 && $s <= 14} {
@@ -509,10 +512,11 @@ set xf [expr {$xlB + 0.3}]
 m3vv $xf $Y_FEED [lindex $RAIL_VN 1] 0.5
 via2 $xf $Y_FEED
 m2h -9.2 $xf $Y_FEED 0.5
-# --- unit current sources: 2 row pairs x 22 columns (20 stacks and a dummy at each end) --------
-# a column is one stack: MSA0 (VDD to SA, gate VBP) over MSA1 (SA to O2x, gate VBP), W=2 L=4
+# --- unit current sources: 2 row pairs x 32 columns (30 stacks and a dummy at each end) --------
+# a column is one stack: MSA0 (VDD to SA0, gate VBP) over MSA1 (SA0 to SA1) over MSA2 (SA1 to O2x),
+# W=2 L=4; SA0 and SA1 share the column's SA line at different heights
 set APITCH 5.9
-set AX0 -140.0
+set AX0 -199.0
 array set ACOL {VDD -2.1 VBP -0.7 SA 0.7 O2 2.1}
 # channel lines above a row pair, relative to its top
 array set AY {VDD 0.8 VBP 1.6 O2P 2.4 O2N 3.2}
@@ -522,17 +526,18 @@ proc acol {name ring xc yr} {
     global ACOL AY T
     dev ${name}0 pfet_01v8 2 4 $xc [expr {$yr - 1.74}] t
     dev ${name}1 pfet_01v8 2 4 $xc [expr {$yr - 5.52}]
+    dev ${name}2 pfet_01v8 2 4 $xc [expr {$yr - 9.30}]
     set xv [expr {$xc + $ACOL(VDD)}]
     tap2col [tx ${name}0 S] [sdy ${name}0 S] $xv v
     tap2col $xv $T(${name}0,Rt) $xv h
     if {$ring eq "D"} {
         # dummy: every terminal on VDD
-        foreach d {0 1} {
-            if {$d == 1} { tap2col [tx ${name}1 S] [sdy ${name}1 S] $xv v }
+        foreach d {0 1 2} {
+            if {$d >= 1} { tap2col [tx $name$d S] [sdy $name$d S] $xv v }
             tap2col [tx $name$d D] [sdy $name$d D] $xv v
             tap2col [expr {$xc - 1.6}] [ty $name$d G] $xv h
         }
-        m3v $xv [expr {[sdy ${name}1 D] - 0.17}] [expr {$yr + $AY(VDD) + 0.17}]
+        m3v $xv [expr {[sdy ${name}2 D] - 0.17}] [expr {$yr + $AY(VDD) + 0.17}]
         return
     }
     set xg [expr {$xc + $ACOL(VBP)}]
@@ -540,22 +545,26 @@ proc acol {name ring xc yr} {
     set xo [expr {$xc + $ACOL(O2)}]
     tap2col $xg [ty ${name}0 G] $xg h
     tap2col $xg [ty ${name}1 G] $xg h
+    tap2col $xg [ty ${name}2 G] $xg h
     tap2col [tx ${name}0 D] [sdy ${name}0 D] $xs v
     tap2col [tx ${name}1 S] [sdy ${name}1 S] $xs v
-    tap2col [tx ${name}1 D] [sdy ${name}1 D] $xo v
+    tap2col [tx ${name}1 D] [sdy ${name}1 D] $xs v
+    tap2col [tx ${name}2 S] [sdy ${name}2 S] $xs v
+    tap2col [tx ${name}2 D] [sdy ${name}2 D] $xo v
     set bus [expr {$ring eq "A" ? "O2P" : "O2N"}]
     m3v $xv [expr {[sdy ${name}0 S] - 0.17}] [expr {$yr + $AY(VDD) + 0.17}]
-    m3v $xg [expr {[ty ${name}1 G] - 0.17}] [expr {$yr + $AY(VBP) + 0.17}]
+    m3v $xg [expr {[ty ${name}2 G] - 0.17}] [expr {$yr + $AY(VBP) + 0.17}]
     m3v $xs [expr {[sdy ${name}1 S] - 0.17}] [expr {[sdy ${name}0 D] + 0.17}]
-    m3v $xo [expr {[sdy ${name}1 D] - 0.17}] [expr {$yr + $AY($bus) + 0.17}]
+    m3v $xs [expr {[sdy ${name}2 S] - 0.17}] [expr {[sdy ${name}1 D] + 0.17}]
+    m3v $xo [expr {[sdy ${name}2 D] - 0.17}] [expr {$yr + $AY($bus) + 0.17}]
     via2 $xo [expr {$yr + $AY($bus)}]
     via2 $xg [expr {$yr + $AY(VBP)}]
 }
 set rp 0
 foreach yr $AYR {
-    for {set i 0} {$i < 22} {incr i} {
+    for {set i 0} {$i < 32} {incr i} {
         set xc [expr {$AX0 + $i * $APITCH}]
-        if {$i == 0 || $i == 21} {
+        if {$i == 0 || $i == 31} {
             set ring D
         } else {
             set ab [expr {(($i - 1) % 4 == 0 || ($i - 1) % 4 == 3) ? 0 : 1}]

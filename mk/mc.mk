@@ -29,3 +29,9 @@ overload: all
 .PHONY: guard-gain
 guard-gain: all
 	signoff sim $(MC_CONFIG) guard_gain --corner $(C) -j 1 --out build/guard_gain/$(C)
+
+# The code's offset at zero input (benches/zero_in.sp, DR-17): 28 clocks after reset with the
+# loop's nodes saved, about 30 to 40 minutes a corner.
+.PHONY: zero-in
+zero-in: all
+	signoff sim $(MC_CONFIG) zero_in --corner $(C) -j 1 --out build/zero_in/$(C)

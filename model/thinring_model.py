@@ -6,7 +6,8 @@ while CLK is low, so neither the transconductor nor pwmdac moves a ring then):
     v(t)        = a_vx · e(t)                              volts at gm's input (C_in/C_tot · FS)
     dphi1/dt    = w · F1 · tanh(G1 · v / F1)               cco1's phase difference, bounded (DR-6)
     df(t)       = w · [F2 · tanh(G2 · v / F2)              gm's O2 path into cco2
-                       + FP · (2·duty(phi1) - 1)]          pwmdac steered by cco1's XOR taps
+                       + FP · 2·(duty(phi1) - d0)]         pwmdac steered by cco1's XOR taps,
+                                                           nets to zero at duty d0 (balance unit)
     dthA/dt     = f2 + df/2,   dthB/dt = f2 - df/2         cco2's two rings, df = fA - fB
 with G = gm·K (Hz/V), F = I_bound·K (Hz), FP = I_pwm·K2, K the ring's MHz per uA of difference
 current. Each ring pair's input node (its diode and mirror gates) passes the drive u on with a lag,
@@ -71,28 +72,33 @@ T = 62.5e-9
 #              chop_in, cnet and gm's gates, a 0.1 FS input step)
 # --------------------------------------------------------------------------------------------
 CORNERS = {
+    # gm: gm bench at each corner (O2 gain and bound; O1 gain and bound); k2: cco bench, MHz per uA
+    # of ring difference (clean-clone CI record); i_pwm: five 1 uA cells, nominal (not measured
+    # at the corners); f2: cco2's ring at 10 uA (cco bench) plus its share of pwmdac and the
+    # balance unit, 3 uA a ring, times k2 (an estimate: the freq bench has not been rerun on this
+    # cco2); cco1 and a_vx as measured before cco2's rework (cco1 is unchanged since).
     "tt": dict(
-        gm2=56.226, i2b=5.930,      # gm bench, tt
+        gm2=101.7, i2b=11.8,        # gm bench, tt
         gm1=62.344, i1b=1.130,      # gm bench, tt
-        k2=0.9897, i_pwm=2.3917,    # k2 deck, tt (+-2 uA: 0.9943; 1.0683 before the stage rework)
-        f2=9.3903, f1=1.0698,       # freq bench, tt (9.4828 before the stage rework)
+        k2=1.085, i_pwm=5.0,        # cco bench, tt; pwmdac nominal
+        f2=12.0, f1=1.0698,         # 8.77 MHz + 3 uA x 1.085 (estimate); freq bench, tt
         k1=0.61825,                 # cco1_mm bench, tt (f1 0.911 MHz at 1.75 uA a ring)
         a_vx=0.31756,               # avx deck, tt (C_in/C_tot = 0.499)
     ),
     "ss_1v71_m40": dict(
-        gm2=56.495, i2b=5.643,      # gm bench, ss_1v71_m40
+        gm2=103.2, i2b=9.1,         # gm bench, ss_1v71_m40
         gm1=80.566, i1b=1.111,      # gm bench, ss_1v71_m40
-        k2=0.7952, i_pwm=2.3813,    # k2 deck, ss_1v71_m40 (+-2 uA: 0.7956; 0.8512 before the rework)
-        f2=8.9103, f1=1.4241,       # freq bench, ss_1v71_m40 (9.0794 before the stage rework)
+        k2=0.893, i_pwm=5.0,        # cco bench, ss_1v71_m40; pwmdac nominal
+        f2=11.0, f1=1.4241,         # 8.31 MHz + 3 uA x 0.893 (estimate); freq bench, ss_1v71_m40
         k1=0.78263,                 # cco1_mm bench, ss_1v71_m40 (f1 1.229 MHz at 1.75 uA a ring)
         a_vx=0.3115,                # avx deck, ss_1v71_m40, 200 ns after the step: chop_in settles
                                     # with a time constant of about 50 ns here (0.146 after 30 ns)
     ),
     "ff_1v89_125": dict(
-        gm2=48.217, i2b=5.958,      # gm bench, ff_1v89_125
+        gm2=88.8, i2b=11.9,         # gm bench, ff_1v89_125
         gm1=36.165, i1b=1.146,      # gm bench, ff_1v89_125
-        k2=0.7860, i_pwm=2.3983,    # k2 deck, ff_1v89_125 (+-2 uA: 0.7854; 0.7689 before the rework)
-        f2=6.4758, f1=0.7581,       # freq bench, ff_1v89_125 (6.1662 before the stage rework)
+        k2=1.064, i_pwm=5.0,        # cco bench, ff_1v89_125; pwmdac nominal
+        f2=10.9, f1=0.7581,         # 7.74 MHz + 3 uA x 1.064 (estimate); freq bench, ff_1v89_125
         k1=0.43872,                 # cco1_mm bench, ff_1v89_125 (f1 0.646 MHz at 1.75 uA a ring)
         a_vx=0.29521,               # avx deck, ff_1v89_125 (C_in/C_tot = 0.464)
     ),
@@ -132,7 +138,9 @@ class Loop:
     m_lo: int = 0           # count clamp (m = n + 4: four half-cycles tracked past each end)
     m_hi: int = 15
     guard: bool = True      # the guard gates gm and pwmdac (both drive the shorted O nodes)
-    phi1_0: float = 0.25    # cco1 released a quarter cycle apart (DR-7)
+    phi1_0: float = 0.2     # cco1's ring B released 0.2 cycle from ring A (parked at stage 3; DR-7)
+    pwm_balance: float = 0.4  # XOR duty at which pwmdac's steered current nets to zero (its
+                              # balance unit: one more cell always into O2P), duty(phi1_0)
     dt: float = 0.1e-9      # s: integration step
     tau1: float = 0.0       # s: cco1's input node (diode and mirror gates): ring current lags the O1 current
     tau2: float = 0.0       # s: cco2's input node, the same for the O2 and pwmdac currents
@@ -158,8 +166,8 @@ def loop_at(corner, **override):
 
 
 def df_max(loop):
-    """|fA - fB| at most: gm's O2 bound plus all of pwmdac (Hz)."""
-    return loop.F2 + loop.FP
+    """|fA - fB| at most: gm's O2 bound plus pwmdac's larger end (Hz): FP·2·(1 - d0) at duty 1."""
+    return loop.F2 + loop.FP * 2 * max(1 - loop.pwm_balance, loop.pwm_balance)
 
 
 def xor_duty(phi1):
@@ -329,7 +337,7 @@ def simulate(loop, x, clocks, df_open=None, record=None):
                 v = loop.a_vx * (x(t) - y)
                 u1 = w * loop.F1 * math.tanh(loop.G1 * v / loop.F1)
                 u2 = w * (loop.F2 * math.tanh(loop.G2 * v / loop.F2)
-                          + loop.FP * (2 * xor_duty(phi1) - 1))
+                          + loop.FP * 2 * (xor_duty(phi1) - loop.pwm_balance))
                 s1 = _lag(s1, u1, loop.tau1, w, loop)
                 s2 = _lag(s2, u2, loop.tau2, w, loop)
                 phi1 += s1 * loop.dt

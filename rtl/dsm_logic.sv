@@ -54,9 +54,13 @@ module dsm_logic (
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly4 (.A(clk_s0), .X(clk3));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly5 (.A(clk3),   .X(clk4));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly6 (.A(clk4),   .X(clkd));
-  // Sampling clock: low from the rising CLK edge until clk3 rises, so the sampling flops'
-  // master latches follow the ring-rate Φ lines only during that interval.
-  (* keep *) sky130_fd_sc_hd__or2_4 u_sclk (.A(clkn), .B(clk3), .X(sclk));
+  // Sampling clock: clk3 through a buffer (fan-out 18 flops), low for the whole half period
+  // from about 1.4 ns after the falling CLK edge until about 1.5 ns after the rising one.  The
+  // sampling flops' masters follow the Φ lines all that time (a few fJ a clock), and the
+  // low pulse is about 30 ns against 3 x 0.37 ns, the flop's minimum low pulse at ss_n40C_1v76
+  // (DR-15).  Gating it from the rising CLK edge instead left a low pulse of 0.78 to 0.86 ns
+  // at ss_1v71_m40 and ff_1v89_125.
+  (* keep *) sky130_fd_sc_hd__buf_4 u_sclk (.A(clk3), .X(sclk));
   (* keep *) sky130_fd_sc_hd__inv_1 u_s3n  (.A(clk3), .Y(clk3n));
 
   // ---------------------------------------------------------------- phase lines

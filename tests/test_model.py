@@ -30,7 +30,21 @@ def test_zero_input_sits_at_mid_scale():
     codes, phi1 = tm.simulate(tm.Loop(), lambda t: 0.0, 40)
     assert set(codes[8:]) <= {62, 63, 64, 65}
     assert np.mean(codes[8:]) == pytest.approx(63.5, abs=0.5)
-    assert np.max(np.abs(phi1 - 0.25)) < 0.05
+    assert np.max(np.abs(phi1 - tm.Loop().phi1_0)) < 0.05
+
+
+def test_pwm_balance_at_the_released_phase():
+    # cco1 is released 0.2 cycle apart (XOR duty 0.4). With pwmdac balanced there the idle code
+    # sits at mid-scale from the first clocks; balanced at duty 0.5 instead (no balance unit), the
+    # O2 path must hold the code low until cco1 has integrated its way to 0.25 through the
+    # input-node lag (transistors at tt: 62.0 at clocks 8 to 26, zero_in deck).
+    lag = dict(tau1=95e-9, tau2=14e-9)
+    good, _ = tm.simulate(tm.loop_at("tt", **lag), lambda t: 0.0, 32)
+    bad, phi1 = tm.simulate(tm.loop_at("tt", pwm_balance=0.5, **lag), lambda t: 0.0, 32)
+    assert np.mean(good[16:32]) == pytest.approx(63.5, abs=0.1)
+    assert 62.0 < np.mean(bad[16:32]) < 63.0             # low, not high: the sign of the balance
+    assert 0.2 < phi1[-1] < 0.25                         # still on its way to duty 0.5
+    assert tm.df_max(tm.Loop(FP=1.0, F2=0.0)) == pytest.approx(1.2)   # pwmdac's larger end
 
 
 def test_edge_positions():

@@ -14,17 +14,22 @@ C {devices/opin.sym} -400 -160 0 0 {name=p7 lab=TB[14:0]}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=VSS}
 T {cco2: two matched 15-stage current-starved rings. Ring A current = its VBP source + I(O2P), into a diode NMOS on O2P that the starving devices mirror (O2N likewise for ring B). RST is not used inside (RSTB alone gates stage 0); every matched device is its own instance.} -400 -500 0 0 0.30 0.30 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSA0[19:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=SA0[19:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MSA0[29:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=SA0[29:0]}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSA1[19:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l5 sig_type=std_logic lab=O2P}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSA1[29:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l5 sig_type=std_logic lab=SA1[29:0]}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=SA0[19:0]}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 sig_type=std_logic lab=SA0[29:0]}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {Ring A own source: 20 stacks of 2 VBP units (W=2 L=4, 1 uA each), I = 10 uA; series stacks halve gm/area so the pair matches to about 0.25%} -100 -120 0 0 0.25 0.25 {}
+T {Ring A own source: 30 stacks of 3 VBP units in series (W=2 L=4, 1 uA alone), I = 10 uA. Each stack is a third of a unit at the unit's overdrive, so the 90 units match as their area: 0.19% (1 sigma) of ring current, a fifth of the pair's frequency mismatch; 20 stacks of 2 gave 0.31%, the second largest term} -100 -120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MSA2[29:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 0 0 {name=lsA1 sig_type=std_logic lab=O2P}
+C {devices/lab_pin.sym} 380 0 0 0 {name=lsA2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=lsA3 sig_type=std_logic lab=SA1[29:0]}
+C {devices/lab_pin.sym} 420 0 0 0 {name=lsA4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MDA[3:0] W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l9 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=O2P}
@@ -35,13 +40,13 @@ C {devices/lab_pin.sym} 220 170 0 0 {name=l13 sig_type=std_logic lab=ncA[14:1]}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l14 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {Diode of 4 units and one starving unit a stage: each stage sinks I/4. Long L, Vov about 0.2 V: O2P stays 0.55 to 0.85 V and gm/Id stays low for matching} -100 260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MFA[1:0] W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Diode of 4 units and one starving unit a stage: each stage sinks I/4. Long L, Vov about 0.2 V: O2P stays 0.55 to 0.85 V and gm/Id stays low for matching. The diode's 4 units are the largest term of the pair's mismatch (half its variance: 0.45% of f a ring); more diode area at this overdrive raises O2P's time constant (C/gm, the loop's O2 lag) as much as it lowers the variance} -100 260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MFA[3:0] W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l17 sig_type=std_logic lab=vpcA}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=O2P}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPDA[1:0] W=6 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPDA[3:0] W=6 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 230 0 0 {name=l21 sig_type=std_logic lab=vpcA}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l22 sig_type=std_logic lab=vpcA}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l23 sig_type=std_logic lab=VDD}
@@ -51,7 +56,7 @@ C {devices/lab_pin.sym} 820 230 0 0 {name=l25 sig_type=std_logic lab=pcA[14:0]}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l26 sig_type=std_logic lab=vpcA}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {PMOS starving: 2 NMOS units (gates on the diode) feed a PMOS diode of 2 units; one PMOS unit a stage, so rise and fall are both starved at I/4 and the taps sit evenly in phase} 300 300 0 0 0.25 0.25 {}
+T {PMOS starving: 4 NMOS units (gates on the diode) feed a PMOS diode of 4 units (I in all); one PMOS unit a stage, so rise and fall are both starved at I/4 and the taps sit evenly in phase. 4 units, not 2, at the same overdrive: the pfet path's mirror error falls by sqrt(2) (MF and MPD were 15% of the pair's mismatch variance) and the vpc node settles about twice as fast (twice the diode gm for 19 gates, not 17)} 300 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPA[13:0] W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l29 sig_type=std_logic lab=cA[1],cA[2],cA[3],cA[4],cA[5],cA[6],cA[7],cA[8],cA[9],cA[10],cA[11],cA[12],cA[13],cA[14]}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l30 sig_type=std_logic lab=cA[0],cA[1],cA[2],cA[3],cA[4],cA[5],cA[6],cA[7],cA[8],cA[9],cA[10],cA[11],cA[12],cA[13]}
@@ -105,17 +110,22 @@ C {devices/lab_pin.sym} 580 800 0 0 {name=l66 sig_type=std_logic lab=rcA[14:0]}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {Restorers: a weak low-Vt pfet (W=0.42 L=0.5) over an nfet (W=0.9 L=0.3): its threshold follows the stages' nfet turn-on at about half slope, where rising and falling taps are evenly spaced at every corner (0.79 to 1.22 of T2/30 extracted); the pfet's long L keeps the through-current small and the nfet's short one its gate load; then a minimum inverter to full-swing logic} -100 860 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MSB0[19:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l69 sig_type=std_logic lab=SB0[19:0]}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MSB0[29:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l69 sig_type=std_logic lab=SB0[29:0]}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l71 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MSB1[19:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 1230 0 0 {name=l73 sig_type=std_logic lab=O2N}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=MSB1[29:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 1230 0 0 {name=l73 sig_type=std_logic lab=SB1[29:0]}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l74 sig_type=std_logic lab=VBP}
-C {devices/lab_pin.sym} 220 1170 0 0 {name=l75 sig_type=std_logic lab=SB0[19:0]}
+C {devices/lab_pin.sym} 220 1170 0 0 {name=l75 sig_type=std_logic lab=SB0[29:0]}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {Ring B own source: 20 stacks of 2 VBP units (W=2 L=4, 1 uA each), I = 10 uA; series stacks halve gm/area so the pair matches to about 0.25%} -100 1080 0 0 0.25 0.25 {}
+T {Ring B own source: 30 stacks of 3 VBP units in series (W=2 L=4, 1 uA alone), I = 10 uA. Each stack is a third of a unit at the unit's overdrive, so the 90 units match as their area: 0.19% (1 sigma) of ring current, a fifth of the pair's frequency mismatch; 20 stacks of 2 gave 0.31%, the second largest term} -100 1080 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MSB2[29:0] W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=lsB1 sig_type=std_logic lab=O2N}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=lsB2 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=lsB3 sig_type=std_logic lab=SB1[29:0]}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=lsB4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MDB[3:0] W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l77 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l78 sig_type=std_logic lab=O2N}
@@ -126,13 +136,13 @@ C {devices/lab_pin.sym} 220 1370 0 0 {name=l81 sig_type=std_logic lab=ncB[14:1]}
 C {devices/lab_pin.sym} 180 1400 0 0 {name=l82 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 220 1430 0 0 {name=l83 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 1400 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {Diode of 4 units and one starving unit a stage: each stage sinks I/4. Long L, Vov about 0.2 V: O2N stays 0.55 to 0.85 V and gm/Id stays low for matching} -100 1460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MFB[1:0] W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Diode of 4 units and one starving unit a stage: each stage sinks I/4. Long L, Vov about 0.2 V: O2N stays 0.55 to 0.85 V and gm/Id stays low for matching (as ring A: the diode is the largest mismatch term, held at 4 units for O2N's time constant)} -100 1460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MFB[3:0] W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l85 sig_type=std_logic lab=vpcB}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l86 sig_type=std_logic lab=O2N}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPDB[1:0] W=6 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1400 0 0 {name=MPDB[3:0] W=6 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1430 0 0 {name=l89 sig_type=std_logic lab=vpcB}
 C {devices/lab_pin.sym} 580 1400 0 0 {name=l90 sig_type=std_logic lab=vpcB}
 C {devices/lab_pin.sym} 620 1370 0 0 {name=l91 sig_type=std_logic lab=VDD}
@@ -142,7 +152,7 @@ C {devices/lab_pin.sym} 820 1430 0 0 {name=l93 sig_type=std_logic lab=pcB[14:0]}
 C {devices/lab_pin.sym} 780 1400 0 0 {name=l94 sig_type=std_logic lab=vpcB}
 C {devices/lab_pin.sym} 820 1370 0 0 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {PMOS starving: 2 NMOS units (gates on the diode) feed a PMOS diode of 2 units; one PMOS unit a stage, so rise and fall are both starved at I/4 and the taps sit evenly in phase} 300 1500 0 0 0.25 0.25 {}
+T {PMOS starving: 4 NMOS units (gates on the diode) feed a PMOS diode of 4 units (I in all); one PMOS unit a stage, so rise and fall are both starved at I/4 and the taps sit evenly in phase. 4 units, not 2, at the same overdrive: the pfet path's mirror error falls by sqrt(2) (MF and MPD were 15% of the pair's mismatch variance) and the vpc node settles about twice as fast (twice the diode gm for 19 gates, not 17)} 300 1500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MPB[13:0] W=2 L=0.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l97 sig_type=std_logic lab=cB[1],cB[2],cB[3],cB[4],cB[5],cB[6],cB[7],cB[8],cB[9],cB[10],cB[11],cB[12],cB[13],cB[14]}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l98 sig_type=std_logic lab=cB[0],cB[1],cB[2],cB[3],cB[4],cB[5],cB[6],cB[7],cB[8],cB[9],cB[10],cB[11],cB[12],cB[13]}
@@ -228,7 +238,7 @@ T {In reset the ring parks with tap 14 high, which would leave stage 2 without a
 C {devices/capa.sym} 1800 0 0 0 {name=Cw_SA[14:0] m=1 value=4.5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=lbwA1 sig_type=std_logic lab=cA[14:0]}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=lbwA2 sig_type=std_logic lab=VSS}
-T {Drawn wire on each stage node: the extracted slice puts 6.5 fF on it (mean of 15 stages), 1.2 fF of it to its own restorer's output beside it (Cw_R) and the rest to the supplies and the neighbouring stage nodes, modelled as 4.5 fF to VSS (Cw_S); with both the schematic gives the extracted pair's f2 at tt. Both dropped once the drawing is extracted} 1750 60 0 0 0.25 0.25 {}
+T {Drawn wire on each stage node: the extracted slice puts 6.5 fF on it (mean of 15 stages): 1.2 fF to its own restorer's output beside it (Cw_R), 2.1 fF to the supplies, 1.9 fF to the neighbouring stage nodes, 1.0 fF to its own pm and nc nodes and 0.3 fF to taps. Those 5.3 fF act as 4.5 fF to VSS (Cw_S), as the nodes they couple to move partly with the stage node: with both the schematic gives the extracted pair's f2 at tt within 0.5% (5.3 fF to VSS reads 6.5% slow). Both dropped once the drawing is extracted} 1750 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=MPEB[14:0] W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1630 0 0 {name=lbeB1 sig_type=std_logic lab=pmB[14:0]}
 C {devices/lab_pin.sym} 980 1600 0 0 {name=lbeB2 sig_type=std_logic lab=TB[11],TB[10],TB[9],TB[8],TB[7],TB[6],TB[5],TB[4],TB[3],TB[2],TB[1],TB[0],TB[14],TB[13],TB[12]}
@@ -244,7 +254,7 @@ T {In reset the ring parks with tap 14 high, which would leave stage 2 without a
 C {devices/capa.sym} 1800 1200 0 0 {name=Cw_SB[14:0] m=1 value=4.5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 1170 0 0 {name=lbwB1 sig_type=std_logic lab=cB[14:0]}
 C {devices/lab_pin.sym} 1800 1230 0 0 {name=lbwB2 sig_type=std_logic lab=VSS}
-T {Drawn wire on each stage node: the extracted slice puts 6.5 fF on it (mean of 15 stages), 1.2 fF of it to its own restorer's output beside it (Cw_R) and the rest to the supplies and the neighbouring stage nodes, modelled as 4.5 fF to VSS (Cw_S); with both the schematic gives the extracted pair's f2 at tt. Both dropped once the drawing is extracted} 1750 1260 0 0 0.25 0.25 {}
+T {Drawn wire on each stage node: the extracted slice puts 6.5 fF on it (mean of 15 stages): 1.2 fF to its own restorer's output beside it (Cw_R), 2.1 fF to the supplies, 1.9 fF to the neighbouring stage nodes, 1.0 fF to its own pm and nc nodes and 0.3 fF to taps. Those 5.3 fF act as 4.5 fF to VSS (Cw_S), as the nodes they couple to move partly with the stage node: with both the schematic gives the extracted pair's f2 at tt within 0.5% (5.3 fF to VSS reads 6.5% slow). Both dropped once the drawing is extracted} 1750 1260 0 0 0.25 0.25 {}
 C {devices/capa.sym} 2000 0 0 0 {name=Cw_RA[14:0] m=1 value=1.2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=lbrA1 sig_type=std_logic lab=cA[14:0]}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=lbrA2 sig_type=std_logic lab=rcA[14:0]}

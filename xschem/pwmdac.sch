@@ -38,3 +38,14 @@ C {devices/lab_pin.sym} 580 300 0 0 {name=l26 sig_type=std_logic lab=PD[4:0]}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {Local inverter for the complementary gate} 300 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MUX W=2 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l29 sig_type=std_logic lab=PSX}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l30 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MSX W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l33 sig_type=std_logic lab=O2P}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l35 sig_type=std_logic lab=PSX}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {Balance unit: one more cell's current, always into O2P, so that the steered current nets to zero at XOR duty 0.4, the duty at which reset releases cco1 (its ring B parked at stage 3 starts 0.2 cycle from ring A: stage j of a 5-stage ring parks at j/10 plus a half cycle for odd j, so a quarter cycle is not on offer). The loop then starts at its zero-input balance instead of integrating cco1 by 0.05 cycle through the O1 path (zero_in deck, tt: code 61.9 on average at clocks 8 to 26, PD0 duty 0.38 to 0.40). Matched to the cells (same source and switch) so that the balance duty holds over corners; the range of the steered current becomes -0.8 to +1.2 I_pwm} 700 380 0 0 0.25 0.25 {}

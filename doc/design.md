@@ -34,7 +34,9 @@ include it.
   into the ring nodes).
 - cco2: I(O2P) > I(O2N) makes ring A faster; the code rises as ring A leads ring B more.
 - cco1: I(O1P) > I(O1N) makes its ring A faster; PD duty rises with A's lead.
-- pwmdac: PD_k = 1 steers its share of I_pwm into O2P (ring A of cco2), else into O2N.
+- pwmdac: PD_k = 1 steers its share of I_pwm into O2P (ring A of cco2), else into O2N; a balance
+  unit of I_pwm/5 always into O2P, so the steered current nets to zero at XOR duty 0.4, cco1's
+  phase at release (its ring B parked 0.2 cycle from ring A).
 
 ## The code
 
@@ -60,8 +62,8 @@ DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
 | cnet | AP AN BP[17:0] BN[17:0] VCMX RST VXP VXN VSS | per side 240 C_in units on AP/AN, 15+16+32+64 DAC units; every unit its own cap_mim_m3_1 instance (about 20 fF); R_b of res_xhigh_po to VCMX; RST parks VX at VCMX |
 | dacdrv | DP[17:0] DN[17:0] BP[17:0] BN[17:0] VREF VDD VSS | one inverter on VREF per line and side (n-well on VREF), sized per load |
 | gm | VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD VSS | PMOS pair(s), NMOS current-source loads ahead of the demodulator; demodulator swaps with CH, GUARD shorts O1P/O1N and O2P/O2N |
-| cco1 | O1P O1N RST RSTB PD[4:0] VDD VSS | N = 5 pair; rings fed only from O1P/O1N; RST stops both, ring B a quarter cycle from ring A |
-| pwmdac | PD[4:0] VBP O2P O2N VDD VSS | 5 steering cells of I_pwm/5 |
+| cco1 | O1P O1N RST RSTB PD[4:0] VDD VSS | N = 5 pair; rings fed only from O1P/O1N; RST stops both, ring B 0.2 cycle from ring A (stage 3 against stage 0; XOR duty 0.4) |
+| pwmdac | PD[4:0] VBP O2P O2N VDD VSS | 5 steering cells of I_pwm/5 and a balance unit of I_pwm/5 into O2P: net 2·I_pwm·(duty - 0.4) |
 | cco2 | O2P O2N RST RSTB VBP TA[14:0] TB[14:0] VDD VSS | two matched 15-stage current-starved rings, their current sources from VBP, tap restorers to full-swing VDD logic; RST stops both rings at phase difference 0 |
 | dsm_logic | TA[14:0] TB[14:0] CLK RST_N DP[17:0] DN[17:0] CH CHB GUARD GUARDB RST RSTB DOUT[6:0] VDD VSS | SystemVerilog (rtl/), mapped by Yosys to sky130_fd_sc_hd, written as SPICE by make |
 

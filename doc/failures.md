@@ -293,14 +293,34 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   available: tau grows as C times the overdrive over the current, and the mismatch falls only
   with the same area and overdrive.
 
-## The code sits 1.5 codes below mid-scale at zero input (schematic, tt) — open
+## The code sits 1.5 codes below mid-scale at zero input (schematic, tt and ff_1v89_125; DR-7, DR-17)
 - Seen: after reset at zero input the code settles to 61 to 63, 62.0 on average over clocks 16 to
   31 (mid-scale 63.5), at both a 1 ns and a 0.2 ns step: start-up 2.17% FS at clock 24 (row: 2).
+  On the present cco2 (step bench, hand runs, 0.2 ns, bypass=0): start-up 2.36 / 0.20 / 3.54% FS
+  at tt / ss_1v71_m40 / ff_1v89_125, idle code 61 to 62 at ff_1v89_125.
 - Not the front end or cco1: held open loop at codes 63 and 64 the demodulated VX is +2.49 and
   -2.49 mV, and at 61 and 66 cco1's ring difference is +47.0 and -46.7 kHz (offset -0.007 code,
-  guard_gain deck); nor the loop model, whose idle code averages 63.5 with and without the input
-  nodes' lag. Still to look at: the DAC lines switching about 3 ns into the integrating half
-  period, and the two rings of cco2 pulling each other through the guard's short of O2P and O2N.
+  guard_gain deck).
+- Cause, on a 28-clock zero-input deck with the loop's nodes saved (benches/zero_in.sp, `make
+  zero-in C=tt`, with the sampling clock's rework, 2605 s): the loop does not null VX. Over the integrating halves VX reads
+  5.25 mV a code times (63.5 - code) with the chopper's sign, plus 2 mV that does not chop, and
+  its demodulated mean is +8.4 mV (code 61.9 on average at clocks 8 to 26); O1P - O1N is positive
+  in every integrating half from clock 5 on, so cco1 is still integrating: the XOR tap's duty
+  rises from 0.376 (clock 4) to 0.402 (clock 13). Reset releases cco1's rings 0.2 cycle apart
+  (ring B parked at stage 3: stage j of a 5-stage ring parks at j/10 of a cycle plus a half cycle
+  for odd j, so a quarter cycle is not on offer), at XOR duty 0.4, while pwmdac nets to zero only
+  at duty 0.5. The 1 uA (0.2 I_pwm) that pwmdac then pushes into O2N is held off by the O2 path,
+  which needs 8.4 mV x 102 uS = 0.86 uA, i.e. the code 1.6 below mid-scale, until cco1 has moved
+  0.05 cycle through the O1 path (which the guard's short cuts to a fifth: guard-charge). The
+  loop model with the rings' input-node lag and the release at 0.2 shows the same: 62.7 / 63.1 /
+  61.9 on average at clocks 16 to 31 at tt / ss_1v71_m40 / ff_1v89_125 (tau1 95 ns, tau2 14 ns,
+  each corner's block numbers); it had assumed the release at a quarter cycle.
+- Fix: a balance unit in pwmdac, one more cell's source and switch always into O2P, so that the
+  steered current nets to zero at duty 0.4, the duty at which cco1 starts (the range of the
+  steered current becomes -0.8 to +1.2 I_pwm). Loop model with the lag: start-up 0.00 / 0.20 /
+  0.00% FS, step 1.54 / 2.72 / 1.93% FS (1.34 / 2.72 / 0.16 without the unit). Transistors (zero_in deck at tt, with the sampling clock's rework too, 2235 s): the
+  code averages 63.16 at clocks 8 to 26 (61.9 before) and the demodulated VX 2.2 mV (8.4 before);
+  O1P - O1N now changes sign from period to period.
 
 ## Both edges of every stage fought at the hot fast corner (cco2, schematic, ff_1v89_125; DR-26)
 - Seen: on its own 10 uA ring A ran at 5.50 MHz at ff_1v89_125 against 8.26 MHz at tt (cco bench),
@@ -391,3 +411,106 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   A's tap 0 edges 200 ns apart while A slows by 15% a half-cycle, adds about 3 codes. This is
   DR-21's rule at 1.25 x |df|max with ff's low f2 (the loop model tracks 13.0 MHz there); it
   needs f2 held over the corners (cco2) or lead from more taps, not a change in the write path.
+
+## The sampling clock's low pulse under 1 ns at ss and ff (detector, DR-15)
+- Seen: the 18 sampling flops' clock was low for 0.78 to 0.86 ns at ss_1v71_m40 and
+  ff_1v89_125 (short runs of the epd bench's first case), under three times the flop's minimum
+  low pulse at ss (0.37 ns in the kit's ss_n40C_1v76 Liberty, 0.54 ns at 1.60 V).
+- Cause: the clock was OR(NOT CLK, clk3), low only from the rising CLK edge until clk3 rose,
+  so its low pulse was clk3's delay less the OR gate's, which shrinks at both ends of the corners.
+  The gating bought nothing: the masters follow the Φ lines at a few fJ a clock.
+- Fix: the sampling clock is clk3 through a buf_4, low for the half period before its edge;
+  the edge stays where it was. logic_gate bench (schematic, bypass=0): low 31.2 / 31.0 / 31.2 ns,
+  high 31.4 / 31.5 / 31.3 ns, sampling 1.48 / 1.24 / 1.24 ns after CLK inside windows of 2.13 /
+  1.60 / 1.73 ns at tt / ss_1v71_m40 / ff_1v89_125; Icarus bench 240 passed.
+
+## The drawn pair's ring mismatch over the 3% row (cco2, extracted, tt)
+- Seen: the compact drawing's ring_mismatch was -3.36 / +3.07% (mean -/+ 3 sigma, sigma 1.07%,
+  30 samples, tt) extracted, against 2.46% on the schematic.
+- Cause, from each device group's threshold shifted by 2 to 10 mV in one ring (a source in series
+  with each gate; the cco bench's deck to 1.2 us, bypass=0) times the kit's mismatch coefficient
+  for its size: the rings' frequency difference has sigma 0.91% on the schematic and 0.88%
+  extracted (3 sigma 2.73 and 2.65%). The two figures are two 30-sample draws of one spread: a
+  sigma from 30 samples is good to about 13%, and the draws follow the order of the devices in the
+  netlist, which the extraction changes. The drawing adds no asymmetry: each stage, pc, pm, nc, rc
+  and tap node of ring B carries ring A's extracted capacitance to within 0.001 fF, and without
+  mismatch the rings differ by 0.008%. Shares of the variance (extracted): the O2x diode's 4 units
+  49%, the source stacks 24%, the pfet path's 2-unit mirrors MF and MPD 13%, the starving nfets 8%,
+  the restorer pfets 3%, the rest 3%. f follows the pfet path's current only at about a quarter of
+  the nfet path's weight (the rising edge takes part of its charge from the pc and pm nodes), so
+  MF and MPD were not the largest term.
+- Also seen: with the cco bench's `.option bypass=1` the ring period wanders by +/-1% from cycle to
+  cycle without mismatch (113.9 to 116.0 ns at tt; 115.28 +/- 0.02 ns with bypass=0), f2 reads about
+  1% high and gain_mhz_ua up to 6% off (ss_1v71_m40, schematic: 0.893 / 0.862 / 0.797 MHz per uA for
+  three netlists that all give 0.841 to 0.843 with bypass=0); a sample's mismatch moves by 0.01 to
+  0.15% (6 seeds, schematic).
+- Fix: each ring's source is 30 stacks of 3 units (90 units at the unit's overdrive, not 40) and the
+  pfet path's feed and diode are 4 units each (the mirror branch carries I, 5 uA more a ring; vpc
+  settles twice as fast). The diode stays at 4 units: at its overdrive more area raises O2P's C/gm
+  (the O2 path's lag) as much as it cuts the variance, and the loop model's step error at tt grows
+  from 0.35 to 2.99% FS for tau2 from 14 to 20 ns. Predicted sigma of the difference 0.79%
+  extracted; 30 samples (the cco bench's deck and seeds on the extracted netlist, stopped at 1.2 us
+  after its measures): -2.52 / +2.55% (sigma 0.845%). f2 1.7% lower (the stacks of three carry a
+  little less than a third of a unit), MHz per uA unchanged (bypass=0).
+- Open: the same 30 seeds on the schematic netlist (the bench's deck, stopped likewise; seeds 1 to 9
+  equal signoff's own sample runs to every printed digit) read -3.13 / +3.60% (sigma 1.12%), over
+  the row, where the sensitivities give about 0.8%. A 30-sample figure scatters by about 13% in
+  sigma and the two netlists draw different values for each device, so either figure can land on
+  either side of 3% while the O2x diode stays the largest term.
+
+## The guard steered off the rings' input nodes: a rework studied on the schematic, not adopted yet (gm; DR-2, DR-26)
+- Aim: keep the guard's blanking (DR-2) without shorting O1P/O1N and O2P/O2N (guard-charge).
+- Rework studied: the guard no longer touches the rings' nodes. The O2 pair's drains and sinks
+  pass to the demodulator through a switch that opens in the guard, and another steers both into
+  a dummy node, one unit of cco2's input diode at 3 uA (the O2 level); the O1 limiter's gates
+  leave the preamp's outputs in the guard and sit on a preamp load unit at 1 uA, so the limiter
+  splits its tail equally and cco1 keeps its DC current. Steering, dummy and limiter-gate switches
+  low-Vt (nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 4/0.35): standard-Vt ones at ss_1v71_m40 cut the O2
+  bound to 8.5 uA, let the O2 drains drift 0.1 V apart in the guard (O2 path 0.27 of its static
+  gain), and raised the noise row there from 19.5 to 23.4 uV as tens of kohm at the limiter's gates.
+- Figures (schematic): guard_gain deck at tt, old against reworked guard: cco1 18.8 against 58.9
+  kHz a code (0.195 and 0.61 of the static gain; the 0.61 is the limiter compressing a VX part
+  that does not chop, about -12 mV at code 61, not lost charge), cco2 91.8 against 292 kHz a code
+  (0.33 and 1.05); O1P - O1N over a period at code 61 rises 1.3 to 23.6 mV and is shorted to 1.3
+  mV (old), rises 1.3 to 20.5 mV and relaxes to 11.2 mV (reworked). Node time constants with the
+  guard shut: tau1 54 / 47 / 45 ns, tau2 28 / 24 / 33 ns at tt / ss_1v71_m40 / ff_1v89_125. gm
+  bench: O2 102.5 / 110.1 / 89.1 uS bounded at 11.8 / 11.7 / 11.9 uA (101.7 / 103.2 / 88.8 uS and
+  11.8 / 9.1 / 11.9 uA before); gm draws 66.8 against 62.9 uA at tt. noise bench 13.54 / 19.66 /
+  24.88 uV. With pwmdac then acting in both halves of the period, the loop model overshot the step
+  at 5 uA (clipped at 127 for 7 clocks at ss_1v71_m40); pwmdac at 3.1 uA gave, in the model with
+  each corner's numbers, step 0.63 / 1.22 / 1.14% FS, start-up 0.39 / 0.20 / 0.00, ramp 1.35 /
+  1.49 / 2.14% FS (the last over the row: cco1's phase grows slowly at ff_1v89_125, where gm's O1
+  gain is 36 uA/V into 0.44 MHz/uA; in the model O1 gain x1.7 and O2 x1.3 there give 1.55 to 1.92).
+- Not adopted, because: (1) with the nodes keeping their charge, the O1 path's own noise
+  (limiter and sources, 0.69 / 0.64 / 0.77 pA/rtHz of difference current with GUARD high, a hand
+  run of the noise deck) now reaches cco1 while the guard is shut, which the noise bench's post
+  takes as silent: an estimate of about 17 / 21 / 33 uV against the 30 uV row at ff_1v89_125; the
+  next step would steer the limiter's tail off the O1 nodes in the guard (estimate 28 uV there);
+  (2) the model's ramp at ff_1v89_125 over its row; (3) no whole-circuit run of it yet.
+- Found on the way: in the guard_gain deck cco2 runs at 4.1 to 4.9 MHz with either guard, against
+  8.77 MHz on the cco bench at 10 uA a ring (cause not found), so its O2 shares (0.33 here, 0.70 as
+  first recorded) rest on the cco bench's MHz per uA and may be off by that; at ss_1v71_m40 and
+  ff_1v89_125 the deck's 20-cycle measurement of cco2 fails.
+
+## The step at ss_1v71_m40 runs into the clamp and stays there (whole circuit, schematic) — open
+- Seen (step bench, hand runs, 0.2 ns step, bypass=0, schematic cco2 before its source rework):
+  after the step to +90% FS the code climbs 4 to 7 codes a clock (64, 68, 75, ... 110 by clock 10),
+  jumps to 120 at clock 11, reaches 127 at clock 14 and stays at 127 through clock 25 (the target
+  is 120.65): 10.0% FS at clock 24, with pwmdac's balance unit and without it (9.80% FS). At tt
+  and ff_1v89_125 the same step settles by clock 14 and 19 (1.34% FS each).
+- Not yet shown on a waveform: whether cco2's phase runs past the count's clamp (the loop model
+  shows cco1 winding up past the clamp in overload, overload-runs), or the detector loses a fold
+  at ss_1v71_m40's slow logic. Next: a short deck of clocks 8 to 20 after the step at ss_1v71_m40
+  with the count, lead, both rings' taps 0 and O1P/O1N, O2P/O2N saved.
+
+## The ramp lags in its first clocks (whole circuit, schematic, tt) — open
+- Seen (ramp bench whole, hand run at tt, 10143 s, on the design before pwmdac's balance unit,
+  the sampling clock's rework and cco2's source rework): 6.11% FS, power 0.457 mW. The 8-cycle
+  averages run 2.2 to 3.8 codes under the ideal from the ramp's start (code 6) to clock 59, the
+  worst at clock 43, then fall to under 1 code from clock 83 on; 1 spike, no cco1 slip.
+- Cause, in part: a ramp needs a steady ring difference in cco2, which in steady state pwmdac
+  gives from cco1's phase; cco1 gets there through its O1 path, which the guard's short cuts to a
+  fifth (guard-charge), so meanwhile the O2 path carries the difference at an error of a few codes
+  (the loop model shows the same in the ramp's first clocks at ff_1v89_125 with the guard
+  rework). The zero-input offset then present (1.6 codes at tt, fixed since by the balance unit)
+  adds to it. Not rerun after the fix.

@@ -47,7 +47,7 @@ run that made it. Rows not met yet stand in signoff/pending with their reasons.
 | Ramp error, typical and every corner (ramp_typ, ramp) | ≤ 2% FS | 6.11% FS at tt (the code up to 3.8 codes low in the ramp's first 30 clocks, under 1 code from clock 83: the guard's charge loss slows cco1's O1 path, and the zero-input offset then present); ss_1v71_m40 and ff_1v89_125 not run; no CI figure: the ramp takes about 2.7 hours a corner and CI stops it after 2 minutes | schematic, the design before pwmdac's balance unit, the sampling clock's rework and cco2's source rework; hand run of `signoff sim benches/long.toml ramp_long --corner tt` (10143 s) |
 | Step to +90% FS at clock 24 (step) | ≤ 2% FS | 1.34 / 10.0 / 1.34% FS at tt / ss_1v71_m40 / ff_1v89_125, settled at clock 14 / 58 / 19 (before pwmdac's balance unit: 1.54 / 9.80 / 1.61); no CI figure: the bench takes 63 to 80 minutes a corner alone and CI stops it after 45 | schematic, cco2 before its source rework; hand runs of `signoff sim benches/long.toml step_long` (0.2 ns step, bypass=0; 3958 / 4168 / 3798 s); loop model 1.54 / 2.72 / 1.93% FS |
 | Start-up at zero input, clock 24 (startup) | ≤ 2% FS | 0.20 / 0.39 / 0.20% FS (before pwmdac's balance unit: 2.36 / 0.20 / 3.54, the code 1.6 below mid-scale at tt) | the same hand runs |
-| Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 0 at tt (7 late clocks; dither about 63\|64 2.03 codes p-p); 1 at ff_1v89_125 (continuous case at 21.2 MHz applied; 0 in the other cases); ss_1v71_m40 did not end within CI's limit | schematic, before cco2's source rework and the sampling clock's: tt a hand run of the epd bench (5076 s), ff_1v89_125 the earlier clean-clone CI check (0.2 ns step, bypass=0) |
+| Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 1 / 1 / 0 at tt / ss_1v71_m40 / ff_1v89_125, each in the continuous case at full slew (late clocks 8 / 14 / 10; 0 in the gated, reversal, dither and sweep cases) | extracted cco2, clean-clone CI check of this design (epd bench, 0.2 ns step, bypass=0; 3987 / 4422 / 3780 s) |
 | Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | 0.86 to 1.21 (tt), 0.90 to 1.17 (ss_1v71_m40), 0.77 to 1.22 (ff_1v89_125: rising and falling intervals alternate) | extracted, cco bench (`signoff sim signoff/cco2.toml cco`); the models configuration now simulates the extracted pair |
 | Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.5 (tt), 19.5 (ss_1v71_m40), 24.9 (ff_1v89_125) µV, an estimate from .noise | schematic, noise bench in `signoff run` (CI record below) |
 | Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | -2.52 / +2.55% extracted (30 samples, tt); -3.13 / +3.60% on the schematic (the same seeds, the bench's deck stopped at 1.2 µs after its measures) | extracted: `signoff sim signoff/thinring.toml cco --corner tt` with cco2's layout key |
@@ -176,9 +176,10 @@ in signoff/ (signoff/thinring.toml, kind models, for the whole circuit; signoff/
 analog, for the drawn pair). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every item that failed stands in signoff/pending, which CI prints.
 
-CI's own run of the previous commit (95c5d96) passed in 5956 s with SIGNOFF OPEN. An earlier
-clean-clone `.ci/run` with an empty HOME (0e22d9d, 8 cores) took 7086 s, with the step and ramp
-benches and the detector bench at tt and ss_1v71_m40 stopped at their limits; since then CI stops
-the ramp after 2 minutes, the step after 45 and the detector bench after 90, so the loop rows'
-figures come from hand runs of the long benches (the table above, each with its run).
+The clean-clone `.ci/run` of this design (4371f46, empty HOME, 8 cores) took 5378 s: 125 tests
+passed; signoff/cco2.toml SIGNOFF PASS; signoff/thinring.toml SIGNOFF OPEN (noise, ring_mismatch
+and the tap rows met; the step and ramp benches stopped at their limits; the detector bench's
+figures in the table). CI stops the ramp after 2 minutes, the step after 45 and the detector
+bench after 90, so the loop rows' figures come from hand runs of the long benches (the table
+above, each with its run).
 `make typ` runs the ramp at tt without a limit (about 2.7 hours).

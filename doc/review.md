@@ -26,7 +26,7 @@ doc/design_review.rst.
 | DR-16 | taps bunched in pairs (intervals 1 and 6 ns for 3.5) | restorer threshold following the nfet's turn-on (low-Vt pfet over an nfet), stage 0's reset switch under its starving device, and a break-before-make pfet in each pull-up (gated by tap k-3) so both edges switch at the nfet's turn-on at every corner | cco bench: 30 intervals a cycle over T2/30 (rows tap_spacing_min, tap_spacing_max) | 0.989 to 1.032 at tt, 0.969 to 1.045 at ss_1v71_m40, 0.773 to 1.234 at ff_1v89_125 (schematic with the drawing's wire, cco bench in the clean-clone CI check): met; at ff_1v89_125 the rising and falling intervals alternate 3.3 and 5.2 ns, within the rows but a coarser quantiser there; extracted 0.86 to 1.21 / 0.90 to 1.17 / 0.79 to 1.21 |
 | DR-17 | idle code off mid-scale, slips at zero input | the stale-Q5 cause of DR-21 removed (lead from both rings' taps 0, 5, 10, written in sample order); pwmdac's balance unit at cco1's release duty | epd bench's dither case about 63|64 with the guard; step bench's start-up row; `make startup` | cause of the offset: cco1 released at XOR duty 0.4 against pwmdac's balance at 0.5, held off by the O2 path (demodulated VX +8.4 mV at code 61.9; zero_in deck, tt, `make zero-in`); with the balance unit 63.16 and 2.2 mV; start-up 0.20 / 0.39 / 0.20% FS (step bench, hand runs, 0.2 ns, bypass=0; before the unit 2.36 / 0.20 / 3.54); dither about 63|64 on the epd bench at tt: 0 slips, 2.03 code p-p (hand run) |
 | DR-18 | the loop model's detector was ideal | model/thinring_model.py carries lead's taps and rings, its retiming, the window, the Gray count and clamp, the guard and the tap spacing | the model's epd cases and ramp and step beside the transistor figures | model: detector as built tracks 18.75 / 17.75 / 13.0 MHz at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --epd --corner C`); model agreement on the ramp not built yet (pending) |
-| DR-19 | a functional logic bench cannot see races | the detector is accepted on transistors | epd bench at every corner in CI, row epd_slips = 0 | 0 slips at tt (hand run of the epd bench, 5076 s, 7 late clocks); 1 at ff_1v89_125 (continuous case, 21.2 MHz applied) in the earlier clean-clone CI check; ss_1v71_m40 not ended within CI's limit (schematic, 0.2 ns step, bypass=0) |
+| DR-19 | a functional logic bench cannot see races | the detector is accepted on transistors | epd bench at every corner in CI, row epd_slips = 0 | 1 / 1 / 0 slips at tt / ss_1v71_m40 / ff_1v89_125, each in the continuous case at full slew (extracted cco2, epd bench in the clean-clone CI check of 4371f46, 0.2 ns step, bypass=0); before cco2's source rework and the sampling clock's: 0 at tt (hand run), 1 at ff_1v89_125 (earlier CI check) |
 | DR-20 | simulation cost against fidelity | the whole-circuit benches at 0.2 ns (1.1 to 1.3 times the 1 ns cost, not 2.3 as first thought); only DOUT, CLK, supplies saved; the ramp stopped after 2 minutes in CI, whole in `make corner` | wall times printed by each whole-circuit bench | clean-clone CI check: the step bench did not end within 90 minutes at any corner at the validated setting, the epd bench took 93 minutes at ff_1v89_125 and more than 100 at tt and ss_1v71_m40 (bypass=0 costs 1.18 times, the 0.2 ns step 1.1 to 1.3 times); the ramp needs about 2.7 hours a corner; CI took 7086 s of its 7200; it now stops the ramp after 2 minutes, the step after 45 and the detector bench after 90 |
 | DR-21 | lead updated too rarely for the loop's slew | lead from taps 0, 5 and 10 of both rings, each sample written a fixed 4.3 ns later; at tt the fast ring's six edges a cycle bound the update at T_fast/6 | loop model's lead rule and epd cases; epd bench at 1.25 x (gm's O2 bound + pwmdac) in both signs, continuous and gated | model: 18.75 / 17.75 / 13.0 MHz tracked at tt / ss_1v71_m40 / ff_1v89_125 (`python3 model/thinring_model.py --corner C --epd`), so ff's 15.8 MHz was expected to slip; transistors: 0 / 0 / 9 slips (epd bench, CI check) |
 | DR-22 | "same codes" cannot be the settings test | comparison by tolerance: every sample within 1 code, same slips and late clocks, 8-cycle averages within 0.1 code (scripts/compare_runs.py, with tests) | that comparison on the epd bench at tt | epd bench at tt: a 1 ns step rejected on the first three-tap detector (27 slips, 14 late clocks against 0 and 3) and on the reworked one (4 slips, 22 late clocks against 0 and 10; worst sample 31 codes, worst 8-cycle average 12.5 codes apart); relaxed settings rejected (37, 19); so every bench with the detector runs at the reference setting itself (0.2 ns, default tolerances, bypass=0), which needs no comparison; the 16-clock comparisons on the whole circuit were not run (schematic) |

@@ -44,8 +44,8 @@ module dsm_logic (
   // The window opens when clkn falls (CLK rising) and closes when clkd rises: about 2.1 ns at tt
   // (1.5 to 3 ns at the corners) through five dlygate4sd3 and one dlygate4sd1 (about 0.39 and
   // 0.2 ns each on transistors at tt).  clk3, after three dlygate4sd3 and the dlygate4sd1
-  // (about 1.4 ns), gives the sampling edge through the or2 below (about 1.5 ns at tt, and at
-  // least 1.2 ns at ss_1v71_m40: DR-10), about 0.6 ns before the window closes.
+  // (about 1.4 ns), gives the sampling edge through the buf_4 below (1.48 ns at tt, 1.24 ns at
+  // ss_1v71_m40 and ff_1v89_125: DR-10), 0.36 to 0.65 ns before the window closes (logic_gate).
   logic clkn, clk1, clk2, clk_s0, clk3, clk4, clkd, clk3n, sclk;
   (* keep *) sky130_fd_sc_hd__inv_2         u_clkn (.A(CLK),    .Y(clkn));
   (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 u_dly1 (.A(CLK),    .X(clk1));

@@ -2,15 +2,17 @@
 * each through the source impedance that the architecture's top-level table gives, with real edges.
 * The deck that includes it sets the parameters:
 *   tsup   supply ramp time          tclk0  first rising CLK edge
+*   vdd0   supply at time 0: 0 for a power-up from nothing (the step bench's start-up row), or
+*          {vdd} for a start from the operating point with the supply up and reset held
 *   trst   RST_N rising edge (a quarter period after a falling CLK edge, half a period before a rising one)
 * and drives INP and INN itself (through 1 kOhm each). Corner parameters: vdd, vref.
 .param tper = 62.5n
 * Supply: a regulator of 0.2 Ohm with 1 nF of decoupling on the pin.
-Vvdd vdd_src 0 PWL(0 0 {tsup} {vdd})
+Vvdd vdd_src 0 PWL(0 {vdd0} {tsup} {vdd})
 Rvdd vdd_src VDD 0.2
 Cvdd VDD 0 1n
 * DAC reference from the chip: 10 Ohm with 10 nF.
-Vvref vref_src 0 PWL(0 0 {tsup} {vref})
+Vvref vref_src 0 PWL(0 {vdd0*vref/vdd} {tsup} {vref})
 Rvref vref_src VREF 10
 Cvref VREF 0 10n
 * Bias: 5 uA into IBIAS from a source of 10 MOhm.

@@ -10,7 +10,8 @@ Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
 * the bench's 5 uA reference (a current source: far above the 10 Mohm source impedance asked for)
 Iref vddb ibias 5u
-Xb ibias vbn vbp vcmx vddb 0 bias
+* the bias running (its start-up boost off: RST low, RSTB high)
+Xb ibias vbn vbp vcmx vddb 0 0 vddb bias
 
 * VX = VCMX -/+ vd/2 (bench drive of the two gates)
 Vd vd 0 0

@@ -94,7 +94,7 @@ Bdn1 DN1 0 V = v(VDD) - v(DP1)
 Bdn0 DN0 0 V = v(VDD) - v(DP0)
 
 * The blocks as the top level connects them (spice/thinring_dsm.spice), less the logic and pwmdac.
-xbias IBIAS VBN VBP VCMX VDD 0 bias
+xbias IBIAS VBN VBP VCMX VDD 0 RST RSTB bias
 xchop INP INN CH CHB RST RSTB AP AN VDD 0 chop_in
 xcnet AP AN BP17 BP16 BP15 BP14 BP13 BP12 BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN17 BN16 BN15 BN14 BN13 BN12 BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VCMX RST VXP VXN 0 cnet

@@ -13,7 +13,7 @@
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
 Iref vddb ibias 5u
-Xb ibias vbn vbp vcmx vddb 0 bias
+Xb ibias vbn vbp vcmx vddb 0 0 vddb bias
 
 * input: common mode 0.9 V, differential source Vin, 1 kohm per side. The source resistors are the
 * bench's source impedance: noisy=0 keeps their noise (the source's, not the IP's) out of the figure.

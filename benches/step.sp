@@ -1,13 +1,16 @@
 * thinring_dsm step bench: supply ramp, reset, 32 clocks at zero input, then 0 to +90% FS
-* Sample n is taken at rising CLK edge tclk0 + (32 + n)·tper (2 us of reset: the bias and the parked summing nodes settle); reset is released at sample 0 and the
-* input steps at sample 32. scripts/step_post.py reads step.txt and prints the figures.
+* Sample n is taken at rising CLK edge tclk0 + (16 + n)·tper: 1 us of reset from power-up (the
+* bias's start-up boost brings VBP and VBN to their levels within about 0.8 us and the summing
+* nodes as close to VCMX as 2 us did without it); reset is released at sample 0 and the input steps
+* at sample 32. scripts/step_post.py reads step.txt and prints the figures.
 .include spice/thinring_dsm.spice
 .include benches/fixture.spice
 .param tsup = 200n
+.param vdd0 = 0
 .param tclk0 = 20n
-.param trst = {tclk0 + 31.75*tper}
-.param tstep = {tclk0 + 64*tper}
-.param tstop = {tclk0 + 91*tper}
+.param trst = {tclk0 + 15.75*tper}
+.param tstep = {tclk0 + 48*tper}
+.param tstop = {tclk0 + 75*tper}
 .param vcm = 0.9
 .param vfs = 0.6364
 * Input: zero, then +90% FS with a 1 ns edge at sample 32's clock edge, through 1 kOhm per side.
@@ -23,11 +26,15 @@ Rinn inn_src INN 1k
 * 1.14% FS (zero-input and step decks at tt, doc/failures.md); 0.2 ns costs about 1.1 to 1.3
 * times the 1 ns run's wall time on the whole circuit, since the rings' edges set the step.
 .option klu bypass=0
-.save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+* cco1's tap 0 of both rings (DR-33: its phase difference and slips from their edges); the
+* bracketed net names are saved bare and read with v("...") after linearize.
+.save v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) xdut.xcco1.ta[0] xdut.xcco1.tb[0]
 .tran 0.5n {tstop} 0 0.2n
 .control
 run
-linearize v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
-wrdata step.txt v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) v(xdut.PD0)
+linearize
+let c1a = v("xdut.xcco1.ta[0]")
+let c1b = v("xdut.xcco1.tb[0]")
+wrdata step.txt v(CLK) v(DOUT6) v(DOUT5) v(DOUT4) v(DOUT3) v(DOUT2) v(DOUT1) v(DOUT0) i(Vvdd) i(Vvref) c1a c1b
 rusage time
 .endc

@@ -1,5 +1,5 @@
 * zero_in: a deck of the failing moment for the code's offset at zero input (design review DR-17).
-* The step bench's start (supply ramp, 2 us of reset, release at sample 0) at zero input for 28
+* The step bench's start as it was (supply ramp, 2 us of reset, release at sample 0) at zero input for 28
 * clocks, with the nodes that tell where the loop balances saved: the summing nodes VXP/VXN,
 * the rings' input nodes O1P/O1N and O2P/O2N, CH and GUARD, the DAC's binary lines and one unary
 * line, cco1's first tap and cco2's tap 0 of both rings. In steady state the loop nulls the
@@ -9,6 +9,7 @@
 .include spice/thinring_dsm.spice
 .include benches/fixture.spice
 .param tsup = 200n
+.param vdd0 = 0
 .param tclk0 = 20n
 .param trst = {tclk0 + 31.75*tper}
 .param tstop = {tclk0 + 60*tper}

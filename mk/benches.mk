@@ -22,3 +22,9 @@ ramp-100ohm: all
 .PHONY: startup
 startup: all
 	$(PY) scripts/startup_cases.py --jobs 4
+
+# DR-29: the cost deck (benches/cost.sp) at tt alone: seconds per simulated us, time points a ns,
+# iterations a point and the MOSFET count of the whole circuit (about 15 minutes).
+.PHONY: cost
+cost: all
+	signoff sim benches/long.toml cost --corner tt -j 1 --out build/cost

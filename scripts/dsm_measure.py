@@ -165,21 +165,38 @@ def format_figure(name, value):
     return f"{name} = {value:.6g}"
 
 
-def xor_excursion(time, wave, vdd, window):
-    """cco1's phase from one XOR phase-detector line (DR-6).
+def ring_turns(time, tap_a, tap_b, vdd, hysteresis=0.02):
+    """cco1's phase difference from its rings' tap-0 edges, and its slips counted as turns (DR-33).
 
-    The XOR of the pair's taps is high for a share 2·Δφ1 of the time while Δφ1 lies in [0, 0.5]
-    cycle, so its high share over a window of a few XOR periods gives Δφ1. Returns the peak
-    excursion of Δφ1 from the middle of the range (0.25 cycle), in cycles, and the count of entries
-    into the ends of the range (share below 2% or above 98%), where the detector folds (slips).
+    Each ring's phase in cycles runs up by one at each rising edge of its tap 0 and is interpolated
+    linearly in between; d = phase A - phase B, taken where both rings have edges. The XOR detector
+    is monotonic in d over a half cycle between two folds (multiples of 0.5 cycle); the range is the
+    half cycle that holds d at the record's start, its middle 0.25 cycle inside it. Returns the
+    peak excursion of d from that middle, in cycles (0.25 reaches a fold), and the count of fold
+    crossings: a slip each time d passes a fold by more than `hysteresis` cycle into a half cycle
+    other than the one it was last counted in (a wobble within the hysteresis about a fold counts
+    nothing; a crossing counts once however long d stays past it).
     """
-    time, wave = np.asarray(time, float), np.asarray(wave, float)
-    if time[-1] - time[0] < 2 * window:
-        raise MeasureError("the record is shorter than two excursion windows")
-    grid = np.arange(time[0], time[-1], window / 50)
-    high = (np.interp(grid, time, wave) > vdd / 2).astype(float)
-    share = moving_average(high, 50)
-    excursion = float(np.max(np.abs(share - 0.5))) / 2
-    at_end = (share < 0.02) | (share > 0.98)
-    slips = int(at_end[0]) + int(np.sum(at_end[1:] & ~at_end[:-1]))
-    return excursion, slips
+    time = np.asarray(time, float)
+    edges_a = rising_edges(time, tap_a, vdd / 2)
+    edges_b = rising_edges(time, tap_b, vdd / 2)
+    if len(edges_a) < 2 or len(edges_b) < 2:
+        raise MeasureError("a ring of cco1 has fewer than two rising edges on tap 0")
+    start, stop = max(edges_a[0], edges_b[0]), min(edges_a[-1], edges_b[-1])
+    if stop <= start:
+        raise MeasureError("cco1's rings have no common span of edges")
+    step = min(np.min(np.diff(edges_a)), np.min(np.diff(edges_b))) / 16
+    grid = np.arange(start, stop, step)
+    diff = (np.interp(grid, edges_a, np.arange(len(edges_a)))
+            - np.interp(grid, edges_b, np.arange(len(edges_b))))
+    diff -= np.round(diff[0] - 0.25)          # d at the start within (-0.25, 0.75]: keeps the turns
+    band = int(np.floor(2 * diff[0]))         # the half cycle [band/2, band/2 + 0.5] that holds it
+    middle = band / 2 + 0.25
+    slips = 0
+    for value in diff:
+        low, high = band / 2 - hysteresis, band / 2 + 0.5 + hysteresis
+        if value < low or value > high:
+            new = int(np.floor(2 * value))
+            slips += abs(new - band)
+            band = new
+    return float(np.max(np.abs(diff - middle))), slips

@@ -5,7 +5,9 @@ err_pctfs: the 8-cycle average of samples 113..120 (24 clocks after the overload
 folded:    1 when a sample jumps from near the top (112 or more) to below 64 while the input is
            positive (from the first sample of the overload on), else 0; fold_count counts them.
 Also the lowest code while the overload lasts (after its first 8 clocks: a fold shows there too),
-the peak code and the wall time of ngspice.
+the peak code, cco1's peak excursion from the middle of its detector's range and its slips
+(turns counted from its rings' tap-0 edges, DR-33: the rings wind up at the clamp) and the wall
+time of ngspice.
 """
 
 import os
@@ -24,7 +26,7 @@ OVER_AT, BACK_AT = 32, 96          # samples at which +150% FS starts and +50% F
 MEASURE_AT = BACK_AT + 24
 NEAR_TOP, BELOW = 112, 64
 VFS = 0.6364
-SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "pd0"]
+SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "c1a", "c1b"]
 
 
 def input_diff(t):
@@ -60,7 +62,11 @@ def measure(path, vdd):
     edges, codes = m.samples_from(time, data["clk"], [data[f"d{k}"] for k in range(6, -1, -1)], vdd, T, release)
     if len(codes) < MEASURE_AT + 1:
         raise m.MeasureError(f"only {len(codes)} samples after reset, the overload bench needs {MEASURE_AT + 1}")
-    return figures(codes, m.ideal_codes(edges, T, input_diff))
+    result = figures(codes, m.ideal_codes(edges, T, input_diff))
+    after = time >= release
+    excursion, slips = m.ring_turns(time[after], data["c1a"][after], data["c1b"][after], vdd)
+    result["cco1_peak_excursion_cycles"], result["cco1_slips"] = excursion, float(slips)
+    return result
 
 
 def main():

@@ -25,10 +25,10 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 T = 62.5e-9
 TCLK0 = 20e-9
-RELEASE_EDGE = 32        # sample 0 is the rising edge at which reset is released (2 us of reset)
+RELEASE_EDGE = 2         # sample 0 is the rising edge at which reset is released (from the operating point)
 RAMP_FROM, RAMP_TO = 32, 160
 VCM, VFS = 0.9, 0.6364
-SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "pd0"]
+SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "c1a", "c1b"]
 NGSPICE_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                             r"could not find a valid modelname|Unable to open|no such vector", re.M)
 
@@ -89,7 +89,7 @@ def measure(folder, vdd, vref, table=False):
         "spikes": float(m.spike_count(codes[: RAMP_TO])),
     }
     after = time >= release
-    excursion, slips = m.xor_excursion(time[after], data["pd0"][after], vdd, 1.0e-6)
+    excursion, slips = m.ring_turns(time[after], data["c1a"][after], data["c1b"][after], vdd)
     figures["cco1_peak_excursion_cycles"], figures["cco1_slips"] = excursion, float(slips)
     lines = []
     if table:

@@ -36,6 +36,7 @@ def body(release_edge, kicks):
     lines = [
         "* start-up case: zero input, reset released at rising edge %d" % release_edge,
         ".param tsup = 50n",
+        ".param vdd0 = 0",
         ".param tclk0 = 20n",
         f".param trst = {{tclk0 + {release_edge - 0.25}*tper}}",
         f".param tstop = {{tclk0 + {release_edge + 27}*tper}}",

@@ -3,7 +3,8 @@
 startup_err_pctfs: zero input, 8-cycle average of samples 17..24 after reset release, % FS (row startup).
 err_pctfs: the 8-cycle average of samples 17..24 after the step to +90% FS, % FS (row step).
 step_settle_clock: the clock after the step from which every 8-cycle average stays within 2% FS (DR-5).
-Also the peak code, the spike count (DR-10) and cco1's peak excursion and slips (DR-6).
+Also the peak code, the spike count (DR-10) and cco1's peak excursion from the middle of its
+detector's range and its slips, from its rings' tap-0 edges (DR-6, DR-33).
 """
 
 import os
@@ -17,10 +18,10 @@ import dsm_measure as m
 
 T = 62.5e-9
 TCLK0 = 20e-9
-RELEASE_EDGE = 32
+RELEASE_EDGE = 16       # sample 0: the rising edge at which reset is released (1 us after power-up)
 STEP_AT = 32
 VFS = 0.6364
-SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "pd0"]
+SIGNALS = ["clk", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "i_vdd", "i_vref", "c1a", "c1b"]
 
 
 def input_diff(t):
@@ -36,7 +37,7 @@ def measure(path, vdd):
         raise m.MeasureError(f"only {len(codes)} samples after reset, the step needs {STEP_AT + 25}")
     ideal = m.ideal_codes(edges, T, input_diff)
     after = time >= release
-    excursion, slips = m.xor_excursion(time[after], data["pd0"][after], vdd, 1.0e-6)
+    excursion, slips = m.ring_turns(time[after], data["c1a"][after], data["c1b"][after], vdd)
     settle = m.settle_clock(codes, ideal, STEP_AT, 2.0)
     return {
         "startup_err_pctfs": abs(m.average_error_at_pctfs(codes, ideal, 24)),

@@ -14,8 +14,9 @@
 .subckt thinring_dsm VDD VSS VREF IBIAS INP INN CLK RST_N DOUT6 DOUT5 DOUT4 DOUT3 DOUT2
 + DOUT1 DOUT0
 
-* Bias: reference diode and mirrors (VBN, VBP), summing-node level VCMX.
-xbias IBIAS VBN VBP VCMX VDD VSS bias
+* Bias: reference diode and mirrors (VBN, VBP), summing-node level VCMX; a start-up boost while
+* RST is high.
+xbias IBIAS VBN VBP VCMX VDD VSS RST RSTB bias
 
 * Input chopper: CH = 0 straight, CH = 1 crossed (f_CH = f_CLK/8); RST shorts AP to AN.
 xchop INP INN CH CHB RST RSTB AP AN VDD VSS chop_in

@@ -124,24 +124,45 @@ def test_read_wrdata(tmp_path):
         m.read_wrdata(short, ["a", "b"])
 
 
-def xor_wave(shares, period=450e-9, dt=1e-9, vdd=1.8):
-    """An XOR line whose high share per period follows `shares`."""
-    time = np.arange(0, len(shares) * period, dt)
-    index = np.minimum((time // period).astype(int), len(shares) - 1)
-    phase = (time % period) / period
-    return time, np.where(phase < np.asarray(shares)[index], vdd, 0.0)
+def two_rings(f_a, f_b, d0, span=10e-6, dt=2e-9, vdd=1.8):
+    """Tap-0 square waves of two rings: ring A ahead of ring B by d0 cycles at time 0."""
+    time = np.arange(0, span, dt)
+    phase_a = f_a * time + d0
+    phase_b = f_b * time
+    wave = lambda phase: np.where((phase % 1.0) < 0.5, vdd, 0.0)
+    return time, wave(phase_a), wave(phase_b)
 
 
-def test_xor_excursion_known():
-    time, wave = xor_wave([0.5] * 10 + [0.7] * 10)
-    excursion, slips = m.xor_excursion(time, wave, 1.8, 450e-9)
-    assert excursion == pytest.approx(0.1, abs=0.005)     # share 0.7: 0.35 cycle, 0.1 from the middle
+def test_ring_turns_no_slip_and_excursion_known():
+    # 1.1 MHz both, 0.2 cycle apart: 0.05 from the range's middle, no slip
+    time, a, b = two_rings(1.1e6, 1.1e6, 0.2)
+    excursion, slips = m.ring_turns(time, a, b, 1.8)
+    assert excursion == pytest.approx(0.05, abs=0.005)
     assert slips == 0
-    time, wave = xor_wave([0.5] * 10 + [0.3] * 10)
-    assert m.xor_excursion(time, wave, 1.8, 450e-9)[0] == pytest.approx(0.1, abs=0.005)
 
 
-def test_xor_excursion_counts_each_fold_once():
-    time, wave = xor_wave([0.5] * 8 + [1.0] * 4 + [0.5] * 8 + [0.0] * 4 + [0.5] * 8)
-    excursion, slips = m.xor_excursion(time, wave, 1.8, 450e-9)
-    assert slips == 2 and excursion == pytest.approx(0.25, abs=0.005)
+@pytest.mark.parametrize("rate", [0.07e6, 0.35e6])
+def test_ring_turns_one_transit_counts_one(rate):
+    # the span starts at ring B's first rising edge (0.91 us): 0.07 cycle a us from 0.40 reaches
+    # the 0.5 fold at 1.4 us and ends at 0.96; 0.35 a us from 0.05 reaches 0.5 at 1.3 us, ends at 0.89
+    d0, span = (0.40, 8e-6) if rate < 0.1e6 else (0.05, 2.4e-6)
+    time, a, b = two_rings(1.1e6 + rate, 1.1e6, d0, span=span)
+    excursion, slips = m.ring_turns(time, a, b, 1.8)
+    assert slips == 1
+    assert excursion > 0.25
+
+
+def test_ring_turns_sign_free():
+    # ring B ahead instead: d runs the other way, and a transit still counts one
+    # from 0.10 (0.04 at the span's start) to -0.46: the 0 fold once
+    time, a, b = two_rings(1.1e6, 1.1e6 + 0.07e6, 0.10, span=8e-6)
+    assert m.ring_turns(time, a, b, 1.8)[1] == 1
+    # from 0.45 (0.13 at the span's start) to -2.35: folds at 0, -0.5, -1, -1.5 and -2
+    time, a, b = two_rings(1.1e6, 1.1e6 + 0.35e6, 0.45, span=8e-6)
+    assert m.ring_turns(time, a, b, 1.8)[1] == 5
+
+
+def test_ring_turns_stopped_ring_fails():
+    time, a, _ = two_rings(1.1e6, 1.1e6, 0.2)
+    with pytest.raises(m.MeasureError):
+        m.ring_turns(time, a, np.zeros_like(time), 1.8)

@@ -26,7 +26,7 @@ def test_ramp_error_and_power_known(tmp_path):
     ideal = ideal_sequence()
     codes = np.round(ideal).astype(int)
     codes[100:108] += 2                     # 2 codes high for one 8-clock window: 3.15% FS
-    write_record(tmp_path / "ramp.txt", list(codes))
+    write_record(tmp_path / "ramp.txt", list(codes), release_edge=rb.RELEASE_EDGE)
     figures, _ = rb.measure(tmp_path, 1.8, 1.2)
     assert figures["err_pctfs"] == pytest.approx(2 / 0.635, abs=0.25)
     # currents of the record: 100 uA from VDD, 5 uA from VREF, plus the 5 uA bias at VDD
@@ -36,7 +36,7 @@ def test_ramp_error_and_power_known(tmp_path):
 
 def test_ramp_error_lower_for_a_tracking_output(tmp_path):
     codes = np.round(ideal_sequence()).astype(int)
-    write_record(tmp_path / "ramp.txt", list(codes))
+    write_record(tmp_path / "ramp.txt", list(codes), release_edge=rb.RELEASE_EDGE)
     figures, lines = rb.measure(tmp_path, 1.8, 1.2, table=True)
     assert figures["err_pctfs"] < 0.5
     assert lines and lines[0].startswith("#")

@@ -74,3 +74,70 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 480 0 0 {name=C_CM model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 260 450 0 0 {name=l37 sig_type=std_logic lab=VCMX}
 C {devices/lab_pin.sym} 260 510 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {about 1.9 pF: keeps VCMX stiff at f_CH against the R_b currents and the reset switch's charge (tau about 0.24 us)} 310 460 0 0 0.2 0.2 {}
+T {VBP: MN1B, 10 nfet units from IBIAS's gate (10 uA), pull through MSB1; MP2B, 10 pfet diode units, carry them through MSP1: the same units and count as MN1 and MP2, so VBP's level in reset is the one it keeps. VBP carries about 10 pF of pfet gates: its slew goes from 10 to 20 uA.} 600 -180 0 0 0.2 0.2 {}
+T {VBN: MP3B, 4 pfet units (4 uA), into MN4B, 4 nfet diode units, through MSP3 and MSN3: as MP3 and MN4, VBN slews at 8 uA.} 600 -165 0 0 0.2 0.2 {}
+T {VY: MP5B, 12 pfet units (12 uA), into VY with MNYB, 12 more VY diode units, through MSP2 and MSN2: VY's level is kept at 1 uA a diode; while VCMX charges the summing network (about 19 pF) VY sags, the diodes conduct less and most of the 24 uA flows through MF: VCMX settles in about a third of the time (about 3 us at tt with 12 uA).} 600 -150 0 0 0.2 0.2 {}
+T {Units, not single wide devices: a W=10 nfet against W=1 units set VBP 51 mV low in reset at ss_1v71_m40 (narrow-width effect), which then took 0.7 us to recover after release. Switches W/L 2/0.15 nfet and 4/0.15 pfet: a few fF of charge onto nodes of pF.} 600 -135 0 0 0.2 0.2 {}
+T {Start-up boost, on only while RST is high (reset): each of the three slow nodes gets a second source and diode of about the same current density, so its level in reset is the one it keeps after release while its slew current is doubled or more (no current once released: no power, no noise).} 600 -200 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -400 -80 0 0 {name=p7 lab=RST}
+C {devices/ipin.sym} -400 -60 0 0 {name=p8 lab=RSTB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MSB1 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l101 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l102 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l103 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MN1B[9:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l105 sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 580 160 0 0 {name=l106 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 620 190 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 160 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MSP1 L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 350 0 0 {name=l109 sig_type=std_logic lab=pb1}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l110 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 320 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=MP2B[9:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 510 0 0 {name=l113 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l114 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l115 sig_type=std_logic lab=pb1}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 860 0 0 0 {name=MSP3 L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 30 0 0 {name=l117 sig_type=std_logic lab=pb3}
+C {devices/lab_pin.sym} 840 0 0 0 {name=l118 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 880 -30 0 0 {name=l119 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l120 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 860 160 0 0 {name=MP3B[3:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 190 0 0 {name=l121 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 840 160 0 0 {name=l122 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 880 130 0 0 {name=l123 sig_type=std_logic lab=pb3}
+C {devices/lab_pin.sym} 880 160 0 0 {name=l124 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 860 320 0 0 {name=MN4B[3:0] L=4 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 290 0 0 {name=l125 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 840 320 0 0 {name=l126 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 880 350 0 0 {name=l127 sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} 880 320 0 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 860 480 0 0 {name=MSN3 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 880 450 0 0 {name=l129 sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} 840 480 0 0 {name=l130 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 880 510 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 480 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MSP2 L=0.15 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 30 0 0 {name=l133 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l134 sig_type=std_logic lab=RSTB}
+C {devices/lab_pin.sym} 1140 -30 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1140 0 0 0 {name=l136 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 160 0 0 {name=MP5B[11:0] L=4 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 190 0 0 {name=l137 sig_type=std_logic lab=VY}
+C {devices/lab_pin.sym} 1100 160 0 0 {name=l138 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1140 130 0 0 {name=l139 sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 1140 160 0 0 {name=l140 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 320 0 0 {name=MNYB[11:0] L=16 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 290 0 0 {name=l141 sig_type=std_logic lab=VY}
+C {devices/lab_pin.sym} 1100 320 0 0 {name=l142 sig_type=std_logic lab=VY}
+C {devices/lab_pin.sym} 1140 350 0 0 {name=l143 sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 1140 320 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 480 0 0 {name=MSN2 L=0.15 W=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 450 0 0 {name=l145 sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 1100 480 0 0 {name=l146 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 1140 510 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 480 0 0 {name=l148 sig_type=std_logic lab=VSS}

@@ -514,3 +514,38 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   (the loop model shows the same in the ramp's first clocks at ff_1v89_125 with the guard
   rework). The zero-input offset then present (1.6 codes at tt, fixed since by the balance unit)
   adds to it. Not rerun after the fix.
+
+## The summing nodes are still charging when a 2 us reset ends (bias, power-up, schematic; DR-29)
+- Seen: a power-up deck of the analog blocks alone with reset held (bias, chop_in, cnet, dacdrv,
+  gm, cco1, pwmdac, cco2; RST from a bench source; a deck of the failing moment, not committed as
+  a bench) at tt: VBP reaches its level (0.566 V) at about 1.5 us, VBN at about 0.8 us, but VCMX
+  and with it the summing nodes read 0.51 V at 2 us, 0.56 V at 3 us and settle at 0.579 V only
+  after about 5 us; at ss_1v71_m40 VBP settles at about 1.0 us and VCMX at about 2 us.
+- Cause (VY saved): VCMX is VY less MF's source-gate voltage, and charging the summing network
+  (about 17 pF through the reset switches, plus VCMX's 1.9 pF) takes MF's current out of VY, which
+  gets 12 uA, 6 of them for MN6: VY sags and the network charges at a few uA. VBP's 10 uA slews its
+  10 pF of pfet gates in about 1 us. The step bench's 2 us of reset left the summing nodes about
+  70 mV under VCMX's level at tt, and R_b (MOhms on 8 pF) brings them up only over tens of us.
+- Fix: a start-up boost in the bias, on only while RST is high: a second source and diode for
+  VBP (10 units each), VBN (4 each) and VY (12 each), of the same units and counts as the main ones,
+  so that each node's level in reset is the one it keeps (5 to 6 mV off through the switches at
+  tt, ss_1v71_m40 and ff_1v89_125). A first cut with single wide devices instead of units set VBP
+  51 mV low in reset at ss_1v71_m40 (the narrow-width effect of the W=1 units) and needed 0.7 us
+  to recover after release. With units: VBP within 5 mV of its level by 0.8 us at tt,
+  ss_1v71_m40 and ff_1v89_125, and the summing nodes at 1.0 us where they were at 2 us without the
+  boost at tt (0.50 against 0.51 V; VCMX's level 0.579 V; 0.35 V against 0.36 at ss_1v71_m40). The
+  step bench now releases reset after 1 us (16 clocks fewer, about 18% of its length). The
+  summing nodes' common mode still settles through R_b after release, as before.
+- Cost: 58 more transistors (1.4% of the whole circuit), no current once reset is released.
+
+## The loop runs at 7.5 Newton iterations a time point (whole circuit, tt; DR-29)
+- Seen: the cost deck (benches/cost.sp, `make cost`: the ramp bench's start from the operating
+  point, 16 clocks after reset at -90% FS, default tolerances, 0.2 ns maximum step, bypass=0) on
+  the design of b6ed9ac: 4,086 MOSFETs (3,130 of them the logic's), 6.2 time points a ns of which
+  8% rejected, 7.45 Newton iterations a point, 77% of the time in device evaluation, 13% in
+  factoring; 1.66 s per simulated ns beside nine other ngspice runs on the 8 cores. The review's
+  figures (4.4 iterations a point, 0.81 s a ns alone) were taken on the step deck's first 20
+  clocks, most of them in reset with the rings stopped: a running loop costs about 1.7 times as
+  many iterations a point.
+- Cause: not found yet; the cost is count times iterations, and both are the design's (the count
+  is cut in the logic; the iterations per point are not yet understood).

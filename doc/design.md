@@ -58,7 +58,7 @@ DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
 | cell | ports | notes |
 |---|---|---|
 | bias | IBIAS VBN VBP VCMX VDD VSS | IBIAS: diode that sinks the bench's 5 uA. Unit sink: nfet_01v8 W=1 L=4, gate on VBN, 1 uA. Unit source: pfet_01v8 W=2 L=4, gate on VBP, source on VDD, 1 uA. VCMX about 0.5 V, stiff enough for the cnet resistors' microamps. |
-| chop_in | INP INN CH CHB RST RSTB AP AN VDD VSS | 4 transmission gates, R_on ≤ 500 Ω over 0.45 to 1.35 V; RST shorts AP to AN |
+| chop_in | INP INN CH CHB RST RSTB AP AN VDD VSS | 4 low-Vt transmission gates (nfet_01v8_lvt 24/0.15, pfet_01v8_lvt 72/0.35), R_on ≤ 500 Ω over 0.42 to 1.38 V at every corner (246 Ω at most, ss_1v71_m40); driven by two local inverters (CHBL = NOT CH, CHL = NOT CHB), so CH and CHB each carry one inverter's gate; RST shorts AP to AN (low-Vt 40/0.15 and 120/0.35) |
 | cnet | AP AN BP[17:0] BN[17:0] VCMX RST VXP VXN VSS | per side 240 C_in units on AP/AN, 15+16+32+64 DAC units; every unit its own cap_mim_m3_1 instance (about 20 fF); R_b of res_xhigh_po to VCMX; RST parks VX at VCMX |
 | dacdrv | DP[17:0] DN[17:0] BP[17:0] BN[17:0] VREF VDD VSS | one inverter on VREF per line and side (n-well on VREF), sized per load |
 | gm | VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD VSS | PMOS pair(s), NMOS current-source loads ahead of the demodulator; demodulator swaps with CH, GUARD shorts O1P/O1N and O2P/O2N |
@@ -89,7 +89,13 @@ full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
   about 39 MHz/V of Δf1, bounded at about ±0.7 MHz (DR-6). PWM from 5 XOR taps, I_pwm = 5 uA
   (one unit a cell): Δf2 up to about ±5 MHz at the ends of the XOR range.
 - Summing node: a_vx = 0.318 V per full scale of error at tt (the network's parasitic
-  capacitance makes C_in/C_tot about 0.50, not the 0.63 planned; avx deck of the loop model).
+  capacitance makes C_in/C_tot about 0.50, not the 0.63 planned): 0.3181 / 0.3345 / 0.2958 V/FS
+  at tt / ss_1v71_m40 / ff_1v89_125, the mean of 0, 0.1, 0.5 and 0.9 FS on the avx bench
+  (benches/avx.sp: chop_in, cnet, dacdrv and gm on transistors, the logic's chop divider and DAC
+  gates of kit cells, 1 kOhm sources; schematic, `signoff sim` with the bench added to the
+  configuration). After a chop edge VXP - VXN settles with a time constant of 2.6 to 3.8 ns at
+  0.1 to 0.9 FS at every corner (1 kOhm and the node's capacitance: wider switches do not shorten
+  it), 3.7 to 4.7 ns at 0 FS.
 - Loop model (model/thinring_model.py, detector timing and each corner's block numbers, model
   figures): ramp 1.52 / 1.49 / 4.08% FS and step error at clock 24 0.16 / 0.24 / 3.70% FS at tt /
   ss_1v71_m40 / ff_1v89_125. At ff_1v89_125 the loop is too slow with any O2 bound and pwmdac

@@ -1,20 +1,22 @@
 * guard_gain: the loop's two gains as the rings see them, with the guard and the chopper running.
 * The front end (chop_in, cnet, dacdrv), gm, cco1 and cco2 on transistors, no detector: the DAC
-* held at one code (its lines follow CH as the logic's XOR gates make them), zero input through
-* 1 kOhm a side, CLK-derived GUARD and CH from bench sources (GUARD high while CLK is low, CH
-* toggling 0.6 ns after every fourth falling CLK edge), reset released at a rising edge. The
-* input error is then code - 63.5 LSB; the rings' frequency differences over 80 clocks give the
-* O1 path into cco1 and the O2 path into cco2 per code of error (pwmdac left out: its PD lines
-* would mix cco1's phase into cco2). Run at codes 61 and 66; the gm bench's static gains times
-* the rings' MHz per uA give what an instant input node would (design review DR-26, the loop
-* model's block numbers); the ratio is the share the rings' input nodes pass while the guard's
-* short resets them every period. A deck of the failing moment, run by `make guard-gain C=...`.
+* held at one code (its lines follow CH as the logic's XOR gates make them; the reset code 64 until
+* release), zero input through 1 kOhm a side, CLK-derived GUARD and CH from bench sources (GUARD high
+* while CLK is low, CH toggling 0.6 ns after every fourth falling CLK edge), reset released at a
+* rising edge. The
+* input error is then code - 63.5 LSB; the rings' frequency differences over 48 clocks (six chop
+* periods) give the O1 path into cco1 and the O2 path into cco2 per code of error (pwmdac left out:
+* its PD lines would mix cco1's phase into cco2). Run at codes 61 and 66; the gm bench's static
+* gains times the rings' MHz per uA give what an instant input node would while CLK is high (design
+* review DR-26, the loop model's block numbers); the ratio is the share of it that reaches the
+* rings with the guard running (DR-28: at least 0.9). The post (scripts/guard_gain_post.py) counts
+* the phases and prints the gains, shares and cco1's own offset; `make guard-gain C=...`.
 .param tper = 62.5n
 .param tclk0 = 20n
 .param trel = {tclk0 + 16*tper}
 .param ta = {trel + 8*tper}
 * (1.52 us: the measurements below start there; a .control block cannot read .param values)
-.param tstop = {trel + 88*tper}
+.param tstop = {trel + 56*tper}
 .param code = 61
 
 Vdd VDD 0 {vdd}
@@ -56,24 +58,47 @@ Erst RSTB 0 VDD RST 1
 .param l2 = {floor((su - 2 + 15)/16)}
 .param l1 = {floor((su - 1 + 15)/16)}
 .param l0 = {floor((su - 0 + 15)/16)}
-Bdp17 DP17 0 V = l17*v(CHB) + (1 - l17)*v(CH)
-Bdp16 DP16 0 V = l16*v(CHB) + (1 - l16)*v(CH)
-Bdp15 DP15 0 V = l15*v(CHB) + (1 - l15)*v(CH)
-Bdp14 DP14 0 V = l14*v(CHB) + (1 - l14)*v(CH)
-Bdp13 DP13 0 V = l13*v(CHB) + (1 - l13)*v(CH)
-Bdp12 DP12 0 V = l12*v(CHB) + (1 - l12)*v(CH)
-Bdp11 DP11 0 V = l11*v(CHB) + (1 - l11)*v(CH)
-Bdp10 DP10 0 V = l10*v(CHB) + (1 - l10)*v(CH)
-Bdp9 DP9 0 V = l9*v(CHB) + (1 - l9)*v(CH)
-Bdp8 DP8 0 V = l8*v(CHB) + (1 - l8)*v(CH)
-Bdp7 DP7 0 V = l7*v(CHB) + (1 - l7)*v(CH)
-Bdp6 DP6 0 V = l6*v(CHB) + (1 - l6)*v(CH)
-Bdp5 DP5 0 V = l5*v(CHB) + (1 - l5)*v(CH)
-Bdp4 DP4 0 V = l4*v(CHB) + (1 - l4)*v(CH)
-Bdp3 DP3 0 V = l3*v(CHB) + (1 - l3)*v(CH)
-Bdp2 DP2 0 V = l2*v(CHB) + (1 - l2)*v(CH)
-Bdp1 DP1 0 V = l1*v(CHB) + (1 - l1)*v(CH)
-Bdp0 DP0 0 V = l0*v(CHB) + (1 - l0)*v(CH)
+* In reset the lines hold the logic's reset code, 64 (line 17 alone high; rtl/dsm_logic.sv), as in the
+* circuit: the summing nodes are parked there, and R_b keeps that charge for R_b C_tot (about 23 us).
+* Parked at the held code instead, VX kept half the code's chopped swing as a part that does not chop
+* (-12 mV at code 61, tt), which pushed the O1 limiter into its bound in one chop phase.
+Vsel SEL 0 PWL(0 1 {trel} 1 {trel+0.2n} 0)
+.param r17 = 1
+.param r16 = 0
+.param r15 = 0
+.param r14 = 0
+.param r13 = 0
+.param r12 = 0
+.param r11 = 0
+.param r10 = 0
+.param r9 = 0
+.param r8 = 0
+.param r7 = 0
+.param r6 = 0
+.param r5 = 0
+.param r4 = 0
+.param r3 = 0
+.param r2 = 0
+.param r1 = 0
+.param r0 = 0
+Bdp17 DP17 0 V = (v(SEL)*r17 + (1 - v(SEL))*l17)*v(CHB) + (1 - (v(SEL)*r17 + (1 - v(SEL))*l17))*v(CH)
+Bdp16 DP16 0 V = (v(SEL)*r16 + (1 - v(SEL))*l16)*v(CHB) + (1 - (v(SEL)*r16 + (1 - v(SEL))*l16))*v(CH)
+Bdp15 DP15 0 V = (v(SEL)*r15 + (1 - v(SEL))*l15)*v(CHB) + (1 - (v(SEL)*r15 + (1 - v(SEL))*l15))*v(CH)
+Bdp14 DP14 0 V = (v(SEL)*r14 + (1 - v(SEL))*l14)*v(CHB) + (1 - (v(SEL)*r14 + (1 - v(SEL))*l14))*v(CH)
+Bdp13 DP13 0 V = (v(SEL)*r13 + (1 - v(SEL))*l13)*v(CHB) + (1 - (v(SEL)*r13 + (1 - v(SEL))*l13))*v(CH)
+Bdp12 DP12 0 V = (v(SEL)*r12 + (1 - v(SEL))*l12)*v(CHB) + (1 - (v(SEL)*r12 + (1 - v(SEL))*l12))*v(CH)
+Bdp11 DP11 0 V = (v(SEL)*r11 + (1 - v(SEL))*l11)*v(CHB) + (1 - (v(SEL)*r11 + (1 - v(SEL))*l11))*v(CH)
+Bdp10 DP10 0 V = (v(SEL)*r10 + (1 - v(SEL))*l10)*v(CHB) + (1 - (v(SEL)*r10 + (1 - v(SEL))*l10))*v(CH)
+Bdp9 DP9 0 V = (v(SEL)*r9 + (1 - v(SEL))*l9)*v(CHB) + (1 - (v(SEL)*r9 + (1 - v(SEL))*l9))*v(CH)
+Bdp8 DP8 0 V = (v(SEL)*r8 + (1 - v(SEL))*l8)*v(CHB) + (1 - (v(SEL)*r8 + (1 - v(SEL))*l8))*v(CH)
+Bdp7 DP7 0 V = (v(SEL)*r7 + (1 - v(SEL))*l7)*v(CHB) + (1 - (v(SEL)*r7 + (1 - v(SEL))*l7))*v(CH)
+Bdp6 DP6 0 V = (v(SEL)*r6 + (1 - v(SEL))*l6)*v(CHB) + (1 - (v(SEL)*r6 + (1 - v(SEL))*l6))*v(CH)
+Bdp5 DP5 0 V = (v(SEL)*r5 + (1 - v(SEL))*l5)*v(CHB) + (1 - (v(SEL)*r5 + (1 - v(SEL))*l5))*v(CH)
+Bdp4 DP4 0 V = (v(SEL)*r4 + (1 - v(SEL))*l4)*v(CHB) + (1 - (v(SEL)*r4 + (1 - v(SEL))*l4))*v(CH)
+Bdp3 DP3 0 V = (v(SEL)*r3 + (1 - v(SEL))*l3)*v(CHB) + (1 - (v(SEL)*r3 + (1 - v(SEL))*l3))*v(CH)
+Bdp2 DP2 0 V = (v(SEL)*r2 + (1 - v(SEL))*l2)*v(CHB) + (1 - (v(SEL)*r2 + (1 - v(SEL))*l2))*v(CH)
+Bdp1 DP1 0 V = (v(SEL)*r1 + (1 - v(SEL))*l1)*v(CHB) + (1 - (v(SEL)*r1 + (1 - v(SEL))*l1))*v(CH)
+Bdp0 DP0 0 V = (v(SEL)*r0 + (1 - v(SEL))*l0)*v(CHB) + (1 - (v(SEL)*r0 + (1 - v(SEL))*l0))*v(CH)
 Bdn17 DN17 0 V = v(VDD) - v(DP17)
 Bdn16 DN16 0 V = v(VDD) - v(DP16)
 Bdn15 DN15 0 V = v(VDD) - v(DP15)
@@ -106,44 +131,28 @@ xgm VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD 0 gm
 xcco1 O1P O1N RST RSTB PD4 PD3 PD2 PD1 PD0 VDD 0 cco1
 xcco2 O2P O2N RST RSTB VBP TA14 TA13 TA12 TA11 TA10 TA9 TA8 TA7 TA6 TA5 TA4 TA3 TA2 TA1 TA0
 + TB14 TB13 TB12 TB11 TB10 TB9 TB8 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 VDD 0 cco2
-* cco1's taps as nets of this level, for the measurements
-Bta1 ta1 0 V = v(xcco1.tA[0])
-Btb1 tb1 0 V = v(xcco1.tB[0])
-Cta1 ta1 0 1f
-Ctb1 tb1 0 1f
+* cco1's taps as nets of this level, for the measurements. Named c1ta/c1tb: SPICE ignores case, and
+* the names ta1/tb1 were cco2's tap-1 nets TA1/TB1, which these sources then held at cco1's tap level,
+* so each cco2 ring stood still while cco1's tap 0 was high (cco2 read 4.1 to 4.9 MHz, not 8.7).
+Bc1ta c1ta 0 V = v(xcco1.tA[0])
+Bc1tb c1tb 0 V = v(xcco1.tB[0])
+Cc1ta c1ta 0 1f
+Cc1tb c1tb 0 1f
 
 .option klu bypass=0
-.save v(ta1) v(tb1) v(TA0) v(TB0) v(VXP) v(VXN) v(O1P) v(O1N) v(O2P) v(O2N) v(CH) v(GUARD)
+.save v(c1ta) v(c1tb) v(TA0) v(TB0) v(O1P) v(O1N) v(O2P) v(O2N)
 .tran 0.1n {tstop} 0 0.2n
 .control
-let df1 = vector(2)
-let df2 = vector(2)
-let k = 0
-foreach c 61 66
-  alterparam code = $c
-  reset
-  run
-  * cco1 (about 0.9 MHz): two full cycles of each ring from ta; cco2 (about 8 MHz): 20 cycles
-  meas tran a1s when v(ta1)=0.9 rise=1 from=1.52u
-  meas tran a1e when v(ta1)=0.9 rise=3 from=1.52u
-  meas tran b1s when v(tb1)=0.9 rise=1 from=1.52u
-  meas tran b1e when v(tb1)=0.9 rise=3 from=1.52u
-  meas tran a2s when v(TA0)=0.9 rise=1 from=1.52u
-  meas tran a2e when v(TA0)=0.9 rise=21 from=1.52u
-  meas tran b2s when v(TB0)=0.9 rise=1 from=1.52u
-  meas tran b2e when v(TB0)=0.9 rise=21 from=1.52u
-  let df1[k] = 2/(a1e - a1s) - 2/(b1e - b1s)
-  let df2[k] = 20/(a2e - a2s) - 20/(b2e - b2s)
-  let k = k + 1
-end
-* per code of error (code - 63.5): the code falls from 66 to 61 as the error grows by 5 codes
-let o1_khz_per_code = (df1[0] - df1[1])/5/1e3
-let o2_khz_per_code = (df2[0] - df2[1])/5/1e3
-let cco1_offset_codes = -(df1[0] + df1[1])/2/((df1[0] - df1[1])/5)
-let cco1_df_61_khz = df1[0]/1e3
-let cco1_df_66_khz = df1[1]/1e3
-let cco2_df_61_khz = df2[0]/1e3
-let cco2_df_66_khz = df2[1]/1e3
-print cco1_df_61_khz cco1_df_66_khz cco2_df_61_khz cco2_df_66_khz
-print o1_khz_per_code o2_khz_per_code cco1_offset_codes
+* each code's tap waveforms and ring input nodes for the post (scripts/guard_gain_post.py), which
+* counts the rings' phases over six whole chop periods from ta (1.52 us) to tstop (4.52 us) and fits
+* the input nodes' relaxation while the guard is shut
+* (two blocks, not a foreach: in `guard_gain_$c.txt` ngspice reads the variable as c.txt)
+alterparam code = 61
+reset
+run
+wrdata guard_gain_61.txt v(c1ta) v(c1tb) v(TA0) v(TB0) v(O1P) v(O1N) v(O2P) v(O2N)
+alterparam code = 66
+reset
+run
+wrdata guard_gain_66.txt v(c1ta) v(c1tb) v(TA0) v(TB0) v(O1P) v(O1N) v(O2P) v(O2N)
 .endc

@@ -1,7 +1,10 @@
 * noise: input-referred noise of chop_in + cnet + gm (with wire loads) by .noise, choppers held in phase 0
 * (CH = 0, GUARD = 0), at both of gm's outputs: O1 (differential current into cco1, the second-order path
-* that carries the loop's gain in the band) and O2 (into cco2, the feed-forward path). The post
-* (scripts/noise_post.py) folds each density with the chopper and guard timing.
+* that carries the loop's gain in the band) and O2 (into cco2, the feed-forward path). Then the same
+* outputs with the guard shut (GUARD = 1): the guard steers gm's signal currents off the rings and
+* leaves their nodes alone, so whatever still drives O1P/O1N then (the sources that keep cco1's DC
+* current) reaches cco1 with no signal beside it (guard_o1.txt, guard_o2.txt: output densities).
+* The post (scripts/noise_post.py) folds each density with the chopper and guard timing.
 * The result is an estimate from .noise: ngspice has no periodic noise analysis.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/bias.spice
@@ -94,5 +97,19 @@ let g2re = real(v(o2p,o2n))
 let g2im = imag(v(o2p,o2n))
 wrdata gain_o1.txt g1re g1im
 wrdata gain_o2.txt g2re g2im
+* the guard shut: GUARD = VDD, GUARDB = 0 (the operating point again, then both outputs' noise)
+setplot op1
+let vdd_v = v(vdd)
+alter vg dc = $&vdd_v
+alter vgb dc = 0
+op
+let vo1g_v = v(o1p)
+print vo1g_v
+noise v(o1p,o1n) vin dec 40 100 100meg
+setplot noise5
+wrdata guard_o1.txt onoise_spectrum
+noise v(o2p,o2n) vin dec 40 100 100meg
+setplot noise7
+wrdata guard_o2.txt onoise_spectrum
 .endc
 .end

@@ -24,8 +24,9 @@ mc: all
 overload: all
 	signoff sim $(MC_CONFIG) overload --corner $(C) -j 1 --out build/overload/$(C)
 
-# The O1 and O2 paths' gains per code of error with the guard running (benches/guard_gain.sp):
-# about 15 minutes a corner.
+# The O1 and O2 paths' gains per code of error with the guard running, their shares of the
+# static gains and the rings' input-node lags (benches/guard_gain.sp, scripts/guard_gain_post.py):
+# about 17 minutes a corner (two codes of 4.5 us each).
 .PHONY: guard-gain
 guard-gain: all
 	signoff sim $(MC_CONFIG) guard_gain --corner $(C) -j 1 --out build/guard_gain/$(C)

@@ -1,20 +1,24 @@
 """Behavioural model of thinring_dsm's loop with the extended-phase detector's timing.
 
-Analog state, in cycles, with w(t) = 1 while CLK is high (GUARD shorts O1P/O1N and O2P/O2N
-while CLK is low, so neither the transconductor nor pwmdac moves a ring then):
+Analog state, in cycles, with w(t) = 1 while CLK is high (while CLK is low the guard steers the
+transconductor's currents off the rings; pwmdac feeds cco2's nodes directly and drives them in
+both phases, wp = 1; pwm_guarded (with --guard-shorts) models the earlier guard, whose short on
+O2P/O2N also cancelled pwmdac's difference while CLK was low, wp = w):
     e(t)        = x(t) - y(t)                              error in full scales; y is the DAC's code
     v(t)        = a_vx · e(t)                              volts at gm's input (C_in/C_tot · FS)
     dphi1/dt    = w · F1 · tanh(G1 · v / F1)               cco1's phase difference, bounded (DR-6)
-    df(t)       = w · [F2 · tanh(G2 · v / F2)              gm's O2 path into cco2
-                       + FP · 2·(duty(phi1) - d0)]         pwmdac steered by cco1's XOR taps,
+    df(t)       = w · F2 · tanh(G2 · v / F2)               gm's O2 path into cco2
+                  + wp · FP · 2·(duty(phi1) - d0)          pwmdac steered by cco1's XOR taps,
                                                            nets to zero at duty d0 (balance unit)
     dthA/dt     = f2 + df/2,   dthB/dt = f2 - df/2         cco2's two rings, df = fA - fB
 with G = gm·K (Hz/V), F = I_bound·K (Hz), FP = I_pwm·K2, K the ring's MHz per uA of difference
 current. Each ring pair's input node (its diode and mirror gates) passes the drive u on with a lag,
-    ds/dt = (u - s)/tau   while CLK is high,   ds/dt = -s/tau_short   while the guard shorts it,
-and s, not u, moves the phases (tau = 0: s = u). The guard_gain deck at tt gives shares of the
-drive that fit tau1 about 95 ns (cco1) and tau2 about 14 ns (cco2); they are not in CORNERS (one
-corner measured): pass --tau1 and --tau2 (seconds). The phase difference Delta = thA - thB counts 32 codes a cycle (mid-scale 63.5 at 0).
+    ds/dt = (u - s)/tau       (u as above: zero from gm while the guard is shut)
+and s, not u, moves the phases (tau = 0: s = u): the guard leaves the node alone, so its charge
+passes on into the rings while the guard is shut. tau1 (cco1) and tau2 (cco2) are the guard_gain
+deck's fits of the nodes' relaxation at each corner (CORNERS); --tau1 and --tau2 (seconds) override
+them. --guard-shorts models the earlier guard, which shorted the nodes (ds/dt = -s/tau_short while
+CLK is low) and lost their charge every period (DR-28). The phase difference Delta = thA - thB counts 32 codes a cycle (mid-scale 63.5 at 0).
 
 Detector, as the logic builds it (block contracts, "The code"; rtl/dsm_logic.sv):
     tap edges     tap k of a ring switches when its phase passes p_k or p_k + 1/2 (p from the 30
@@ -70,6 +74,8 @@ T = 62.5e-9
 #   k1         cco1: d(fA - fB)/d(I(O1P) - I(O1N)) (MHz/uA), cco1_mm bench (W4 - W1)
 #   a_vx       V of VXP - VXN per full scale of input at a fixed DAC code (avx deck: bias,
 #              chop_in, cnet and gm's gates, a 0.1 FS input step)
+#   tau1, tau2 the rings' input nodes' relaxation while the guard is shut (ns), guard_gain bench
+#              (`signoff sim benches/long.toml guard_gain --corner C`, its post's tau1_ns, tau2_ns)
 # --------------------------------------------------------------------------------------------
 CORNERS = {
     # gm: gm bench at each corner (O2 gain and bound; O1 gain and bound); k2: cco bench, MHz per uA
@@ -78,29 +84,32 @@ CORNERS = {
     # balance unit, 3 uA a ring, times k2 (an estimate: the freq bench has not been rerun on this
     # cco2); cco1 and a_vx as measured before cco2's rework (cco1 is unchanged since).
     "tt": dict(
-        gm2=101.7, i2b=11.8,        # gm bench, tt
-        gm1=62.344, i1b=1.130,      # gm bench, tt
+        gm2=102.54, i2b=11.832,     # gm bench, tt (the guard that steers, low-Vt switches)
+        gm1=62.316, i1b=1.130,      # gm bench, tt
         k2=1.085, i_pwm=5.0,        # cco bench, tt; pwmdac nominal
         f2=12.0, f1=1.0698,         # 8.77 MHz + 3 uA x 1.085 (estimate); freq bench, tt
         k1=0.61825,                 # cco1_mm bench, tt (f1 0.911 MHz at 1.75 uA a ring)
         a_vx=0.31756,               # avx deck, tt (C_in/C_tot = 0.499)
+        tau1_ns=57.1, tau2_ns=33.2,  # guard_gain bench, tt (the guard that steers; O1 0.946, O2 0.943 of static)
     ),
     "ss_1v71_m40": dict(
-        gm2=103.2, i2b=9.1,         # gm bench, ss_1v71_m40
-        gm1=80.566, i1b=1.111,      # gm bench, ss_1v71_m40
+        gm2=110.12, i2b=11.685,     # gm bench, ss_1v71_m40 (low-Vt switches: the bound was 9.1)
+        gm1=80.839, i1b=1.111,      # gm bench, ss_1v71_m40
         k2=0.893, i_pwm=5.0,        # cco bench, ss_1v71_m40; pwmdac nominal
         f2=11.0, f1=1.4241,         # 8.31 MHz + 3 uA x 0.893 (estimate); freq bench, ss_1v71_m40
         k1=0.78263,                 # cco1_mm bench, ss_1v71_m40 (f1 1.229 MHz at 1.75 uA a ring)
         a_vx=0.3115,                # avx deck, ss_1v71_m40, 200 ns after the step: chop_in settles
                                     # with a time constant of about 50 ns here (0.146 after 30 ns)
+        tau1_ns=53.5, tau2_ns=28.7,  # guard_gain bench, ss_1v71_m40 (O1 1.15, O2 1.16 of static)
     ),
     "ff_1v89_125": dict(
-        gm2=88.8, i2b=11.9,         # gm bench, ff_1v89_125
-        gm1=36.165, i1b=1.146,      # gm bench, ff_1v89_125
+        gm2=89.067, i2b=11.853,     # gm bench, ff_1v89_125
+        gm1=36.152, i1b=1.146,      # gm bench, ff_1v89_125
         k2=1.064, i_pwm=5.0,        # cco bench, ff_1v89_125; pwmdac nominal
         f2=10.9, f1=0.7581,         # 7.74 MHz + 3 uA x 1.064 (estimate); freq bench, ff_1v89_125
         k1=0.43872,                 # cco1_mm bench, ff_1v89_125 (f1 0.646 MHz at 1.75 uA a ring)
         a_vx=0.29521,               # avx deck, ff_1v89_125 (C_in/C_tot = 0.464)
+        tau1_ns=63.3, tau2_ns=37.8,  # guard_gain bench, ff_1v89_125 (O1 0.935, O2 0.889 of static)
     ),
 }
 
@@ -137,15 +146,16 @@ class Loop:
     t_holdoff: float = 0.0  # s: the new Q5 reaches REQ this much later (a delay chain ends the event)
     m_lo: int = 0           # count clamp (m = n + 4: four half-cycles tracked past each end)
     m_hi: int = 15
-    guard: bool = True      # the guard gates gm and pwmdac (both drive the shorted O nodes)
+    guard: bool = True      # the guard gates gm (steers its currents off the O nodes)
+    pwm_guarded: bool = False  # True: pwmdac gated too (the earlier guard's short cancelled it)
     phi1_0: float = 0.2     # cco1's ring B released 0.2 cycle from ring A (parked at stage 3; DR-7)
     pwm_balance: float = 0.4  # XOR duty at which pwmdac's steered current nets to zero (its
                               # balance unit: one more cell always into O2P), duty(phi1_0)
     dt: float = 0.1e-9      # s: integration step
     tau1: float = 0.0       # s: cco1's input node (diode and mirror gates): ring current lags the O1 current
     tau2: float = 0.0       # s: cco2's input node, the same for the O2 and pwmdac currents
-    tau_short: float = 5e-9  # s: the guard's short (R_on against the node capacitance)
-    guard_resets: bool = True  # the guard shorts the input nodes themselves, so their charge is lost
+    tau_short: float = 5e-9  # s: the earlier guard's short (R_on against the node capacitance)
+    guard_resets: bool = False  # True: the earlier guard, which shorted the input nodes and lost their charge
     intervals: tuple = ()   # 30 tap-edge intervals of a cycle (any unit), from TA0's rising edge
 
 
@@ -160,7 +170,8 @@ def loop_at(corner, **override):
     k1, k2 = b["k1"] * 1e12, b["k2"] * 1e12        # Hz/A
     numbers = dict(a_vx=b["a_vx"], G2=b["gm2"] * 1e-6 * k2, F2=b["i2b"] * 1e-6 * k2,
                    G1=b["gm1"] * 1e-6 * k1, F1=b["i1b"] * 1e-6 * k1,
-                   FP=b["i_pwm"] * 1e-6 * k2, f2=b["f2"] * 1e6)
+                   FP=b["i_pwm"] * 1e-6 * k2, f2=b["f2"] * 1e6,
+                   tau1=b.get("tau1_ns", 0.0) * 1e-9, tau2=b.get("tau2_ns", 0.0) * 1e-9)
     numbers.update(override)
     return Loop(**numbers)
 
@@ -296,7 +307,8 @@ def _bad_lead(name):
 def _lag(s, u, tau, w, loop):
     """One step of a ring's input node: ds/dt = (u - s)/tau while the guard is open; while it is
     shut (w = 0) the short pulls s to 0 in tau_short when it shorts the node itself
-    (guard_resets), else the node lets its charge out through the diode (u = 0, same tau)."""
+    (guard_resets), else the node keeps following u with the same tau (gm's part of u is zero
+    then, so the node lets its charge out into the ring)."""
     if tau <= 0:
         return u
     if w == 0.0 and loop.guard_resets:
@@ -336,8 +348,9 @@ def simulate(loop, x, clocks, df_open=None, record=None):
             else:
                 v = loop.a_vx * (x(t) - y)
                 u1 = w * loop.F1 * math.tanh(loop.G1 * v / loop.F1)
-                u2 = w * (loop.F2 * math.tanh(loop.G2 * v / loop.F2)
-                          + loop.FP * 2 * (xor_duty(phi1) - loop.pwm_balance))
+                wp = w if loop.pwm_guarded else 1.0
+                u2 = (w * loop.F2 * math.tanh(loop.G2 * v / loop.F2)
+                      + wp * loop.FP * 2 * (xor_duty(phi1) - loop.pwm_balance))
                 s1 = _lag(s1, u1, loop.tau1, w, loop)
                 s2 = _lag(s2, u2, loop.tau2, w, loop)
                 phi1 += s1 * loop.dt
@@ -481,6 +494,70 @@ def overload_figures(loop, clocks=128):
             "overload_folds": float(folds)}
 
 
+# --------------------------------------------------------------------------------------------
+# SNDR: a -3 dBFS, 20 kHz sine over 16,384 clocks, signal against noise and distortion in 125 kHz.
+# --------------------------------------------------------------------------------------------
+SNDR_CLOCKS = 16384      # record length (clocks) after the loop has settled
+SNDR_SETTLE = 64         # clocks run and dropped before the record
+SNDR_TONE = 20e3         # Hz
+SNDR_DBFS = -3.0         # amplitude, dB of full scale
+SNDR_BAND = 125e3        # Hz
+SNDR_TONE_BINS = 4       # bins each side of the tone that belong to it (the window's main lobe)
+SNDR_DC_BINS = 4         # bins from DC that belong to the offset, not to noise
+
+
+class SndrError(ValueError):
+    pass
+
+
+def _bh4(n):
+    """4-term Blackman-Harris window (sidelobes under -92 dB, main lobe +-4 bins)."""
+    k = np.arange(n) * 2 * np.pi / n
+    return 0.35875 - 0.48829 * np.cos(k) + 0.14128 * np.cos(2 * k) - 0.01168 * np.cos(3 * k)
+
+
+def sndr_db(y, fs, tone, band=SNDR_BAND, n_expected=SNDR_CLOCKS):
+    """SNDR in dB of the record y (any unit) sampled at fs: the tone's bins (its main lobe) against
+    every other bin from above DC to `band`, with a Blackman-Harris window. Fails on a record that
+    is not n_expected samples long, not finite, or whose largest in-band tone is not at `tone`."""
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or len(y) != n_expected:
+        raise SndrError(f"record of {y.size} samples, expected {n_expected}")
+    if not np.all(np.isfinite(y)):
+        raise SndrError("record holds non-finite samples")
+    n = len(y)
+    spec = np.abs(np.fft.rfft((y - np.mean(y)) * _bh4(n))) ** 2
+    df = fs / n
+    top = int(np.floor(band / df))
+    k_tone = int(round(tone / df))
+    if not SNDR_DC_BINS + SNDR_TONE_BINS < k_tone < top - SNDR_TONE_BINS:
+        raise SndrError(f"tone {tone:g} Hz is not inside the band with its window's main lobe")
+    inband = spec[: top + 1].copy()
+    inband[:SNDR_DC_BINS + 1] = 0.0
+    k_peak = int(np.argmax(inband))
+    if abs(k_peak - k_tone) > 1:
+        raise SndrError(f"largest in-band tone at {k_peak * df:.0f} Hz, not at the expected {tone:g} Hz")
+    sig = inband[k_tone - SNDR_TONE_BINS: k_tone + SNDR_TONE_BINS + 1].sum()
+    noise = inband.sum() - sig
+    if not sig > 0:
+        raise SndrError("no signal in the tone's bins")
+    if not noise > 0:
+        return float("inf")
+    return float(10 * np.log10(sig / noise))
+
+
+def sine_input(amp_fs=10 ** (SNDR_DBFS / 20), tone=SNDR_TONE):
+    """The SNDR run's input: a sine of amp_fs full scales, starting at t = 0."""
+    return lambda t: amp_fs * math.sin(2 * math.pi * tone * t)
+
+
+def sndr_figures(loop, clocks=SNDR_CLOCKS, settle=SNDR_SETTLE):
+    """The loop's SNDR on a -3 dBFS 20 kHz sine: the codes sampled at each clock after `settle`."""
+    codes, _ = simulate(loop, sine_input(), settle + clocks)
+    y = (codes[settle:] - measure.MID) / measure.FS_CODES
+    return {"sndr_db": sndr_db(y, 1 / T, SNDR_TONE, n_expected=clocks)}
+
+
 def resize(loop, corner, i2b_ua, i_pwm_ua):
     """The loop at `corner` with gm's O2 bound and pwmdac's current changed; gm2 scales with the
     O2 tail (its pair is in weak inversion, gm/Id fixed)."""
@@ -528,6 +605,8 @@ def main():
     parser.add_argument("--epd", action="store_true", help="the epd bench's cases and the largest |df| tracked")
     parser.add_argument("--design", action="store_true", help="step over gm's O2 bound and pwmdac's current")
     parser.add_argument("--intervals", default="", help="30 tap intervals of a cycle, comma-separated")
+    parser.add_argument("--sndr", action="store_true", help="SNDR of a -3 dBFS 20 kHz sine over 16,384 clocks in 125 kHz (about a minute)")
+    parser.add_argument("--guard-shorts", action="store_true", help="the earlier guard, which shorted the rings' input nodes every period (guard_resets, pwm_guarded)")
     for field in dataclasses.fields(Loop):
         if field.type in ("float", float):
             parser.add_argument(f"--{field.name}", type=float, default=None)
@@ -535,6 +614,9 @@ def main():
     over = {f.name: getattr(args, f.name) for f in dataclasses.fields(Loop)
             if f.type in ("float", float) and getattr(args, f.name) is not None}
     over["lead"] = args.lead
+    if args.guard_shorts:
+        over["guard_resets"] = True
+        over["pwm_guarded"] = True
     if args.intervals:
         over["intervals"] = tuple(float(v) for v in args.intervals.split(","))
     try:
@@ -562,6 +644,10 @@ def main():
         print("# recommended: " + ("none on this grid" if best is None else
               f"O2 bound {best[0]:.1f} uA, pwmdac {best[1]:.1f} uA (|df|max {best[2]:.2f} MHz, step "
               f"{best[3]:.2f}% FS, settled at clock {best[4]:.0f}, ramp {best[5]:.2f}% FS)"))
+        return
+    if args.sndr:
+        for name, value in sndr_figures(loop).items():
+            print(measure.format_figure(name, value) + "   (model, no noise, no mismatch)")
         return
     for name, value in {**ramp_figures(loop), **step_figures(loop)}.items():
         print(measure.format_figure(name, value))

@@ -18,6 +18,18 @@ high, 0 while low; the guard shorts the outputs while CLK is low). The in-band p
 with P_n the Fourier coefficients of c(t) w(t) over one chop period and W_0 the mean of w (the signal
 itself is integrated only while w = 1). With w = 1 this is the plan's 4/(pi^2 k^2) per sideband
 (DR-12): a white density comes back unchanged; with the 50% guard it comes back sqrt(2) higher.
+
+The guard steers gm's signal currents off the rings but leaves their input nodes alone, so what
+still drives them while the guard is shut (the sources that keep cco1's DC current) reaches the rings
+then with no signal beside it. The bench writes those output densities with the guard shut
+(guard_o1.txt, guard_o2.txt beside noise_o1.txt, noise_o2.txt); they are folded with c(t)(1 - w(t))
+and added in power:
+
+    v^2 = [sum_n |P_n|^2 int S_open + sum_n |Q_n|^2 int S_shut] / |W_0|^2,   Q_n of c(t) (1 - w(t))
+
+(exact for white noise, whose two phases are independent; for coloured noise an estimate). With both
+densities white and equal the figure is that of no guard times 1/W_0: sqrt(2) above the open-phase
+figure alone.
 """
 import cmath
 import math
@@ -102,14 +114,19 @@ def read_density(path):
     return freq, dens
 
 
-def chop_segments(guard=True):
+def chop_segments(guard=True, shut=False):
     """c(t)*w(t) over one chop period as (t_start, t_end, value), time in units of T_CLK.
-    t = 0 is the falling CLK edge at which c turns +1; CLK is low for the first half period."""
+    t = 0 is the falling CLK edge at which c turns +1; CLK is low for the first half period.
+    shut=True gives c(t)*(1 - w(t)) instead: the chopper while the guard is shut."""
     segs = []
     for k in range(2 * CLK_PER_HALF_CHOP):
         c = 1.0 if k < CLK_PER_HALF_CHOP else -1.0
-        segs.append((k, k + 0.5, 0.0 if guard else c))   # CLK low: guard shorts the output
-        segs.append((k + 0.5, k + 1.0, c))               # CLK high
+        if shut:
+            segs.append((k, k + 0.5, c if guard else 0.0))   # CLK low: the guard is shut
+            segs.append((k + 0.5, k + 1.0, 0.0))
+        else:
+            segs.append((k, k + 0.5, 0.0 if guard else c))   # CLK low: the guard keeps gm off the rings
+            segs.append((k + 0.5, k + 1.0, c))               # CLK high
     return segs
 
 
@@ -158,7 +175,31 @@ def nmax_sig(freq, f_ch):
     return int(freq[-1] // f_ch)
 
 
-def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need_fmax=40e6, out=None, gain=None):
+def _fold(freq, psd, segs, period, f_ch, f_lo, f_hi):
+    """sum_n |X_n|^2 int psd over the band's images; beyond the data the last density holds."""
+    nmax = int((freq[-1] - f_hi) // f_ch)
+    total, used, base = 0.0, 0.0, 0.0
+    for n in range(-nmax, nmax + 1):
+        p2 = abs(fourier(segs, n, period)) ** 2
+        if p2 < 1e-15:
+            continue
+        if n >= 0:
+            a, b = n * f_ch + f_lo, n * f_ch + f_hi
+        else:
+            a, b = -n * f_ch - f_hi, -n * f_ch - f_lo
+        part = p2 * _integrate_psd(freq, psd, a, b)
+        total += part
+        used += p2
+        if n == 0:
+            base = part
+    # Parseval: sum of all |X_n|^2 = mean of x^2; the sidebands beyond the data take the last density
+    mean_sq = sum(v * v * (b - a) for a, b, v in segs) / period
+    total += max(mean_sq - used, 0.0) * psd[-1] * (f_hi - f_lo)
+    return total, base
+
+
+def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need_fmax=40e6, out=None, gain=None,
+                 shut=None, shut_gain=None):
     """Returns (v_rms, baseband-only v_rms) in volts.
 
     With only the input-referred density the path's gain is taken as flat. With the output density
@@ -168,7 +209,11 @@ def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need
     off is not inflated by dividing it by that small gain (the signal is carried at the odd harmonics
     of f_CH, not at the noise's own frequency). With gain = (freq, complex gain) the phase is included:
     G_eff = sum_n C_n conj(P_n) G(n f_CH), G(-f) = conj(G(f)). A flat gain gives the same figure as
-    without out."""
+    without out.
+
+    shut: the output density with the guard shut, on the same frequencies, folded with c(t)(1 - w(t))
+    and added in power. With out it is in out's unit; without out it is divided by shut_gain (the
+    path's flat gain, output per input) to sit beside the input-referred density."""
     if freq[-1] < need_fmax:
         raise NoiseDataError(f"density reaches only {freq[-1]:.3g} Hz; folding needs at least {need_fmax:.3g} Hz")
     if freq[0] > f_lo:
@@ -197,25 +242,19 @@ def inband_noise(freq, dens, guard=True, f_lo=F_LO, f_hi=F_HI, f_clk=F_CLK, need
         w0 = geff
         dens = out
     psd = [d * d for d in dens]
-    nmax = int((freq[-1] - f_hi) // f_ch)
-    total, used = 0.0, 0.0
-    base = 0.0
-    for n in range(-nmax, nmax + 1):
-        p2 = abs(fourier(segs, n, period)) ** 2
-        if p2 < 1e-15:
-            continue
-        if n >= 0:
-            a, b = n * f_ch + f_lo, n * f_ch + f_hi
-        else:
-            a, b = -n * f_ch - f_hi, -n * f_ch - f_lo
-        part = p2 * _integrate_psd(freq, psd, a, b)
-        total += part
-        used += p2
-        if n == 0:
-            base = part
-    # Parseval: sum of all |P_n|^2 = mean of (c w)^2; the sidebands beyond the data take the last density
-    mean_sq = sum(v * v * (b - a) for a, b, v in segs) / period
-    total += max(mean_sq - used, 0.0) * psd[-1] * (f_hi - f_lo)
+    total, base = _fold(freq, psd, segs, period, f_ch, f_lo, f_hi)
+    if shut is not None:
+        if not guard:
+            raise NoiseDataError("a density with the guard shut needs the guard's timing")
+        if len(shut) != len(freq):
+            raise NoiseDataError(f"the guard-shut density has {len(shut)} points, the open one {len(freq)}")
+        scale = 1.0
+        if out is None:
+            if not (isinstance(shut_gain, float) and math.isfinite(shut_gain) and shut_gain > 0):
+                raise NoiseDataError(f"the guard-shut density needs the path's gain, got {shut_gain!r}")
+            scale = 1.0 / shut_gain
+        spsd = [(d * scale) ** 2 for d in shut]
+        total += _fold(freq, spsd, chop_segments(guard, shut=True), period, f_ch, f_lo, f_hi)[0]
     return math.sqrt(total) / w0, math.sqrt(base) / w0
 
 
@@ -253,7 +292,7 @@ def main(argv):
         d = os.environ.get("SIGNOFF_DIR", ".")
         p1, p2 = os.path.join(d, "noise_o1.txt"), os.path.join(d, "noise_o2.txt")
     else:
-        print("usage: noise_post.py [noise_o1.txt noise_o2.txt]", file=sys.stderr)
+        print("usage: noise_post.py [noise_o1.txt noise_o2.txt] (guard_o1.txt, guard_o2.txt and gain_o1.txt, gain_o2.txt beside them)", file=sys.stderr)
         return 2
     try:
         vns, gains = [], []
@@ -261,7 +300,12 @@ def main(argv):
             f, d, o = read_noise(pth)
             gpath = os.path.join(os.path.dirname(pth), os.path.basename(pth).replace("noise_", "gain_"))
             g = read_gain(gpath)
-            vns.append(inband_noise(f, d, guard=True, out=o, gain=g if o is not None else None)[0])
+            spath = os.path.join(os.path.dirname(pth), os.path.basename(pth).replace("noise_", "guard_"))
+            fs, ds = read_density(spath)
+            if fs != f:
+                raise NoiseDataError(f"{spath}: not on the frequencies of {pth}")
+            vns.append(inband_noise(f, d, guard=True, out=o, gain=g if o is not None else None,
+                                    shut=ds, shut_gain=gain_near(*g))[0])
             gains.append(gain_near(*g))
         vn1, vn2 = vns
         weight = o2_weight(*gains)
@@ -277,7 +321,8 @@ def main(argv):
           f"with vn_o2_uvrms (feed-forward path into cco2) times o2_weight, the two paths' gain ratio at 125 kHz, "
           f"added in power. Each is an estimate "
           "from .noise with the choppers held in one phase: the output noise folded with the chopper (f_CH = 2 MHz) "
-          "and guard (50%) timing over 1 to 125 kHz, divided by the path's signal gain (with its phase) through the chopper pair")
+          "and guard (50%) timing over 1 to 125 kHz, with what reaches each output while the guard is shut, "
+          "divided by the path's signal gain (with its phase) through the chopper pair")
     return 0
 
 

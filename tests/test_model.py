@@ -37,8 +37,9 @@ def test_pwm_balance_at_the_released_phase():
     # cco1 is released 0.2 cycle apart (XOR duty 0.4). With pwmdac balanced there the idle code
     # sits at mid-scale from the first clocks; balanced at duty 0.5 instead (no balance unit), the
     # O2 path must hold the code low until cco1 has integrated its way to 0.25 through the
-    # input-node lag (transistors at tt: 62.0 at clocks 8 to 26, zero_in deck).
-    lag = dict(tau1=95e-9, tau2=14e-9)
+    # input-node lag (transistors at tt: 62.0 at clocks 8 to 26, zero_in deck, with the earlier
+    # guard that shorted the nodes).
+    lag = dict(tau1=95e-9, tau2=14e-9, guard_resets=True)
     good, _ = tm.simulate(tm.loop_at("tt", **lag), lambda t: 0.0, 32)
     bad, phi1 = tm.simulate(tm.loop_at("tt", pwm_balance=0.5, **lag), lambda t: 0.0, 32)
     assert np.mean(good[16:32]) == pytest.approx(63.5, abs=0.1)
@@ -168,3 +169,15 @@ def test_input_node_lag_known_answers():
     # 100 ns passes about a fifth, 20 ns about 0.6 (a factor of 2 or a swapped sign fails)
     assert 0.15 < _share(100e-9, resets=True) < 0.25
     assert 0.55 < _share(20e-9, resets=True) < 0.7
+
+
+def test_pwmdac_drives_in_both_phases_unless_guarded():
+    # gm silent (G1 = G2 = 0), cco1 parked at 0.45 cycle: XOR duty 0.9, pwmdac's net 2 (0.9 - 0.4) FP = FP.
+    # With the guard that steers only gm's currents, pwmdac moves Delta by FP T a clock; the
+    # earlier guard's short cancelled it while CLK was low: FP T / 2.
+    base = dict(G1=0.0, G2=0.0, F1=1e3, F2=1e3, FP=1e6, phi1_0=0.45, lead="ideal")
+    for guarded, want in ((False, 1e6 * tm.T), (True, 0.5e6 * tm.T)):
+        rec = {}
+        tm.simulate(tm.Loop(pwm_guarded=guarded, guard_resets=guarded, **base), lambda t: 0.0, 12, record=rec)
+        slope = np.polyfit(np.arange(2, 12), rec["delta"][2:12], 1)[0]
+        assert slope == pytest.approx(want, rel=0.02)

@@ -160,3 +160,46 @@ def test_phase_lag_of_60_degrees_doubles_the_figure_without_guard():
 def test_garbled_gain_file_fails_clearly():
     with pytest.raises(npst.NoiseDataError, match="expected 'f re f im'|not numbers"):
         npst.read_gain(os.path.join(CASES, "noise_white_10nv.txt"))
+
+
+# The guard shut: what still drives the rings then (guard_o1.txt, guard_o2.txt) is folded with c(1 - w).
+def test_guard_shut_density_equal_to_the_open_one_adds_sqrt2():
+    # white 10 nV/rtHz at the input through a flat gain of 100 (output 1 uV/rtHz); the same output
+    # density while the guard is shut doubles the power: sqrt(2) x sqrt(2) x 10 nV x sqrt(B)
+    f, d, o = _noise("noise_fe_gain100.txt")
+    vn, _ = npst.inband_noise(f, d, guard=True, out=o, shut=[1e-6] * len(f))
+    assert vn == pytest.approx(2 * 10e-9 * math.sqrt(B), rel=0.01)
+    # a shut density of half the open one adds a quarter of its power
+    vq, _ = npst.inband_noise(f, d, guard=True, out=o, shut=[0.5e-6] * len(f))
+    assert vq == pytest.approx(math.sqrt(2 * 1.25) * 10e-9 * math.sqrt(B), rel=0.01)
+
+
+def test_guard_shut_density_beside_an_input_referred_one():
+    # input-referred 10 nV/rtHz only, flat gain 5e-5: a shut output density of 5e-13 is the same noise
+    f, d, _ = _noise("noise_white_10nv.txt")
+    vn, _ = npst.inband_noise(f, d, guard=True, shut=[5e-13] * len(f), shut_gain=5e-5)
+    assert vn == pytest.approx(2 * 10e-9 * math.sqrt(B), rel=0.01)
+    zero, _ = npst.inband_noise(f, d, guard=True, shut=[0.0] * len(f), shut_gain=5e-5)
+    assert zero == pytest.approx(math.sqrt(2) * 10e-9 * math.sqrt(B), rel=0.01)
+
+
+def test_guard_shut_density_errors():
+    f, d, o = _noise("noise_fe_gain100.txt")
+    with pytest.raises(npst.NoiseDataError, match="points"):
+        npst.inband_noise(f, d, guard=True, out=o, shut=[1e-6] * (len(f) - 1))
+    with pytest.raises(npst.NoiseDataError, match="guard's timing"):
+        npst.inband_noise(f, d, guard=False, out=o, shut=[1e-6] * len(f))
+    with pytest.raises(npst.NoiseDataError, match="path's gain"):
+        npst.inband_noise(f, d, guard=True, shut=[1e-6] * len(f))
+
+
+def test_main_fails_without_the_guard_shut_file(tmp_path):
+    import shutil
+    for name in ("noise_white_10nv.txt", "gain_white_10nv.txt", "noise_white_20nv.txt", "gain_white_20nv.txt",
+                 "guard_white_20nv.txt"):
+        shutil.copy(os.path.join(CASES, name), tmp_path / name)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "noise_post.py"),
+                        str(tmp_path / "noise_white_10nv.txt"), str(tmp_path / "noise_white_20nv.txt")],
+                       capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "guard_white_10nv.txt" in r.stderr and "missing" in r.stderr

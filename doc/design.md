@@ -17,12 +17,21 @@ GUARD    ‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 CH       changes only on falling CLK edges, every 4th one (f_CH = f_CLK/8 = 2 MHz)
 ```
 
-GUARD shorts the transconductor's outputs O1P/O1N and O2P/O2N together while CLK is low, so
-the integrators see the error only while CLK is high. The short covers every CH edge for
-T/2 = 31 ns, more than the 8 time constants of the input network (about 21 ns, DR-2), and it
+GUARD steers the transconductor's signal currents off the rings while CLK is low, so the
+integrators see gm's error only while CLK is high (pwmdac, which feeds cco2 directly, drives it
+in both phases). It never touches the rings' input nodes O1P/O1N and O2P/O2N: the charge that
+the error put on them while CLK was high passes on into the rings while the guard is shut (the
+earlier guard shorted the nodes and threw most of it away, DR-28). Inside gm the O2 pair's nodes
+Q2P/Q2N and the O1 limiter's drains L1P/L1N go to dummy diodes (DM2, DM1) in the guard, and two
+CM sources of half the limiter tail each take the limiter's place on Q1P/Q1N, so cco1's DC
+current stays about the same in both phases (1.742 uA a ring with the guard open, 1.769 with it
+shut, at tt: a hand run of the gm bench's deck with GUARD high). The guard covers every CH edge
+for T/2 = 31 ns, more than the 8 time constants of the input network (about 21 ns, DR-2), and it
 falls in every period alike, so every code has the same weight in the loop (no chop-rate folding
 of quantisation noise into the band). The price is half the integration time: the gains below
-include it.
+include it. What still drives cco1 while the guard is shut (the sources of its DC current) is
+noise with no signal beside it; the noise bench measures it (guard_o1.txt) and its post adds it,
+so those sources run at a large overdrive from their own bias VBPL.
 
 ## Signs (CH = 0; CH = 1 swaps input, DAC and demodulator together)
 
@@ -61,7 +70,7 @@ DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
 | chop_in | INP INN CH CHB RST RSTB AP AN VDD VSS | 4 transmission gates, R_on ≤ 500 Ω over 0.45 to 1.35 V; RST shorts AP to AN |
 | cnet | AP AN BP[17:0] BN[17:0] VCMX RST VXP VXN VSS | per side 240 C_in units on AP/AN, 15+16+32+64 DAC units; every unit its own cap_mim_m3_1 instance (about 20 fF); R_b of res_xhigh_po to VCMX; RST parks VX at VCMX |
 | dacdrv | DP[17:0] DN[17:0] BP[17:0] BN[17:0] VREF VDD VSS | one inverter on VREF per line and side (n-well on VREF), sized per load |
-| gm | VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD VSS | PMOS pair(s), NMOS current-source loads ahead of the demodulator; demodulator swaps with CH, GUARD shorts O1P/O1N and O2P/O2N |
+| gm | VXP VXN CH CHB GUARD GUARDB VBP VBN O1P O1N O2P O2N VDD VSS | PMOS pair(s), NMOS current-source loads ahead of the demodulator; demodulator swaps with CH; GUARD steers the signal currents into dummy nodes and leaves O1P/O1N and O2P/O2N alone |
 | cco1 | O1P O1N RST RSTB PD[4:0] VDD VSS | N = 5 pair; rings fed only from O1P/O1N; RST stops both, ring B 0.2 cycle from ring A (stage 3 against stage 0; XOR duty 0.4) |
 | pwmdac | PD[4:0] VBP O2P O2N VDD VSS | 5 steering cells of I_pwm/5 and a balance unit of I_pwm/5 into O2P: net 2·I_pwm·(duty - 0.4) |
 | cco2 | O2P O2N RST RSTB VBP TA[14:0] TB[14:0] VDD VSS | two matched 15-stage current-starved rings, their current sources from VBP, tap restorers to full-swing VDD logic; RST stops both rings at phase difference 0 |
@@ -100,11 +109,24 @@ full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
   Since then the stage has a break-before-make pull-up and carries the drawing's wire: 8.77 /
   8.31 / 7.74 MHz at 10 uA a ring and 1.085 / 0.893 / 1.064 MHz per uA at tt / ss_1v71_m40 /
   ff_1v89_125 (cco bench); the freq bench and the model's corner numbers are not rerun with it.
-- The rings' input nodes: the guard's short resets O1P/O1N and O2P/O2N every period, and the
-  rings follow their input nodes with time constants of about 95 ns (cco1) and 14 ns (cco2), so
-  the O1 path passes about 0.195 and the O2 path about 0.70 of the figures above (guard_gain
-  deck at tt, `make guard-gain`; doc/failures.md). The loop model takes these as --tau1 and
-  --tau2; with them its step reads 1.54 / 2.72 / 1.54% FS at tt / ss_1v71_m40 / ff_1v89_125.
+- The rings' input nodes: the guard leaves O1P/O1N and O2P/O2N alone, so the charge the error
+  puts on them while CLK is high passes into the rings while the guard is shut. guard_gain
+  (`make guard-gain C=...`, codes 61 and 66, schematic) reads the O1 path at 0.946 / 1.15 / 0.935
+  and the O2 path at 0.943 / 1.16 / 0.889 of what instant input nodes would pass (the gm bench's
+  gains and bounds times the rings' MHz per uA, while CLK is high) at tt / ss_1v71_m40 /
+  ff_1v89_125, and fits the nodes' relaxation while the guard is shut: tau1 57 / 54 / 63 ns (cco1),
+  tau2 33 / 29 / 38 ns (cco2), in the loop model's CORNERS. Above 1 at ss_1v71_m40 on both paths
+  alike: the deck drives VX through the DAC, and the model's a_vx there comes through chop_in,
+  which settles slowly at that corner (DR-31). The same deck with the guard held open (gm driving
+  in both halves; hand runs at tt and ff_1v89_125) reads 0.516 / 0.527 (O1) and 0.510 / 0.525
+  (O2) of that with the guard running: the guard passes all of its half period, and the 0.889 at
+  ff_1v89_125 is the block numbers' (the O2 path reads 0.847 of static there with no guard at
+  all). The earlier guard shorted the nodes: 0.195 of the O1 path at tt (doc/failures.md).
+- pwmdac feeds O2P/O2N directly, so it now drives cco2 in both halves of the period (the earlier
+  guard's short cancelled its difference while CLK was low): at 5 uA the loop model reads a step
+  error of 3.58% FS at clock 24 and 73.2 dB SNDR at ss_1v71_m40, against 1.02% FS and 83.4 dB at
+  2.5 uA (the same mean drive as before) and 1.61% FS and 82.2 dB at 3.5 uA; pwmdac is not
+  changed yet (signoff/pending).
 - cco1: f1 ≈ 1.07 MHz per ring at tt, N = 5: 2N·f1 = 10.7 MHz, between multiples of f_CH;
   f1/f_CH = 0.53, f2/f_CLK = 0.565, f2/f1 = 8.5: the nearest ratio p/q with p, q ≤ 6 is 5.9% away
   (f2/f_CLK from 3/5) at tt (DR-4); the corners are not run yet.

@@ -154,7 +154,7 @@ xp17 q7s CH 0 0 VDD VDD DP17 sky130_fd_sc_hd__xor2_1
 xn17 q7s CH 0 0 VDD VDD DN17 sky130_fd_sc_hd__xnor2_1
 
 * The front end as the top level connects it.
-xbias IBIAS VBN VBP VCMX VDD 0 bias
+xbias IBIAS VBN VBP VCMX VDD 0 RST RSTB bias
 xchop INP INN CH CHB RST RSTB AP AN VDD 0 chop_in
 xcnet AP AN BP17 BP16 BP15 BP14 BP13 BP12 BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
 + BN17 BN16 BN15 BN14 BN13 BN12 BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VCMX RST VXP VXN 0 cnet

@@ -3,12 +3,13 @@
 * VBP comes from a bench 1 uA into a diode-connected unit pfet (W=2 L=4), as the bias cell gives it.
 * O2P and O2N carry no bench current up to 2.4 us (the transconductor's DC current there is zero
 * net); then 2 uA steps into O2P (ring A), as the transconductor's O2 output would give it.
-* Taps carry the cell's own wire loads plus a 2 fF bench load each for the logic input.
+* Taps carry the cell's own wire loads and the logic's load as the circuit has it (tap_loads below).
 * The deck prints fa_mhz, fb_mhz and mismatch_pct over 5 cycles from the first rising tap-0 edge
 * after 0.4 us (done before the step down to 2.6 MHz) and idd_ua. The post (scripts/cco_post.py)
 * reads cco_waves.txt and cco_window.txt and prints gain_mhz_ua (ring A, 2.8 to 4.0 us against
-* 0.4 to 2.4 us), ring A's 30 tap intervals of its last whole cycle before 2.4 us in phase order,
-* and tap_ratio_min / tap_ratio_max (smallest and largest over T2/30).
+* 0.4 to 2.4 us), ring A's 30 tap intervals of its last whole cycle in each window in phase order,
+* and tap_ratio_min / tap_ratio_max (smallest and largest over T2/30 in either window: 10 uA a
+* ring, and 12 uA, about the circuit's ring current with pwmdac's share).
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -27,36 +28,11 @@ Rrsb rstb_s rstb 1k
 X1 o2p o2n rst rstb vbp
 + ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0
 + tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vdd vss cco2
-Cla0 ta0 0 2f
-Cla1 ta1 0 2f
-Cla2 ta2 0 2f
-Cla3 ta3 0 2f
-Cla4 ta4 0 2f
-Cla5 ta5 0 2f
-Cla6 ta6 0 2f
-Cla7 ta7 0 2f
-Cla8 ta8 0 2f
-Cla9 ta9 0 2f
-Cla10 ta10 0 2f
-Cla11 ta11 0 2f
-Cla12 ta12 0 2f
-Cla13 ta13 0 2f
-Cla14 ta14 0 2f
-Clb0 tb0 0 2f
-Clb1 tb1 0 2f
-Clb2 tb2 0 2f
-Clb3 tb3 0 2f
-Clb4 tb4 0 2f
-Clb5 tb5 0 2f
-Clb6 tb6 0 2f
-Clb7 tb7 0 2f
-Clb8 tb8 0 2f
-Clb9 tb9 0 2f
-Clb10 tb10 0 2f
-Clb11 tb11 0 2f
-Clb12 tb12 0 2f
-Clb13 tb13 0 2f
-Clb14 tb14 0 2f
+* Each tap loaded by the mapped logic's own cells on it and the top level's tap wire (DR-35):
+* build/logic/tap_loads.spice, written by make from the mapped logic (scripts/tap_loads.py).
+.include build/logic/tap_loads.spice
+Xtl ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0
++ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vdd vss tap_loads
 
 .option bypass=1 klu
 .save v(vdd) v(ta0) v(ta1) v(ta2) v(ta3) v(ta4) v(ta5) v(ta6) v(ta7) v(ta8) v(ta9) v(ta10)

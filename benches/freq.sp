@@ -23,8 +23,10 @@ Xpw pd4 pd3 pd2 pd1 pd0 vbp o2p o2n vdd vss pwmdac
 Xc2 o2p o2n rst rstb vbp
 + ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0
 + tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vdd vss cco2
-Cla0 ta0 0 2f
-Clb0 tb0 0 2f
+* Each tap loaded by the mapped logic's own cells on it and the top level's tap wire (DR-35).
+.include build/logic/tap_loads.spice
+Xtl ta14 ta13 ta12 ta11 ta10 ta9 ta8 ta7 ta6 ta5 ta4 ta3 ta2 ta1 ta0
++ tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 vdd vss tap_loads
 
 .option bypass=1 klu
 .save v(vdd) v(ta0) v(tb0) v(pd0) i(vdd)

@@ -8,7 +8,7 @@ LOGIC_OUT    := build/logic
 LOGIC_WORK   := build/logic_work
 
 .PHONY: logic test-logic
-logic: $(LOGIC_OUT)/dsm_logic.spice
+logic: $(LOGIC_OUT)/dsm_logic.spice $(LOGIC_OUT)/tap_loads.spice
 
 $(LOGIC_OUT)/dsm_logic.spice: rtl/dsm_logic.sv scripts/synth_logic.tcl scripts/netlist_logic.py
 	@mkdir -p $(LOGIC_OUT)
@@ -16,6 +16,11 @@ $(LOGIC_OUT)/dsm_logic.spice: rtl/dsm_logic.sv scripts/synth_logic.tcl scripts/n
 	LIB=$(LOGIC_LIB) OUT=$(LOGIC_OUT) TMPDIR=/tmp yosys -q -l $(LOGIC_OUT)/yosys.log \
 	  -c scripts/synth_logic.tcl
 	$(PY) scripts/netlist_logic.py $(LOGIC_OUT)/dsm_logic.json $(LOGIC_KITSP) $@.tmp
+	mv $@.tmp $@
+
+# The mapped logic's cells on cco2's taps, for the cco and freq benches (DR-35).
+$(LOGIC_OUT)/tap_loads.spice: $(LOGIC_OUT)/dsm_logic.spice scripts/tap_loads.py spice/thinring_dsm.spice
+	$(PY) scripts/tap_loads.py $< $(LOGIC_KITSP) spice/thinring_dsm.spice $@.tmp
 	mv $@.tmp $@
 
 # Kit cell models for Icarus: the kit's functional models (flops with 0.3 ns clock-to-Q), except

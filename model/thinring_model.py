@@ -69,46 +69,46 @@ T = 62.5e-9
 #   k2         cco2: d(fA - fB)/d(I(O2P) - I(O2N)) (MHz/uA), a deck of cco2 alone with
 #              bench difference currents of +-2 and +-4 uA (k2 deck); cco2 with its reworked
 #              stage (tap spacing), measured again after the rework
-#   i_pwm      pwmdac: current steered from O2N to O2P when all PD lines switch (uA), k2 deck
+#   i_pwm      pwmdac: current steered from O2N to O2P when all PD lines switch (uA), DC deck
 #   f2, f1     freq bench: ring frequencies at the operating point (MHz)
 #   k1         cco1: d(fA - fB)/d(I(O1P) - I(O1N)) (MHz/uA), cco1_mm bench (W4 - W1)
-#   a_vx       V of VXP - VXN per full scale of input at a fixed DAC code (avx deck: bias,
-#              chop_in, cnet and gm's gates, a 0.1 FS input step)
+#   a_vx       V of VXP - VXN per full scale of input over the integrating halves (avx bench:
+#              chop_in, cnet, dacdrv and gm, a 0.1 FS step at 0, 0.1, 0.5 and 0.9 FS; the mean)
 #   tau1, tau2 the rings' input nodes' relaxation while the guard is shut (ns), guard_gain bench
 #              (`signoff sim benches/long.toml guard_gain --corner C`, its post's tau1_ns, tau2_ns)
 # --------------------------------------------------------------------------------------------
 CORNERS = {
-    # gm: gm bench at each corner (O2 gain and bound; O1 gain and bound); k2: cco bench, MHz per uA
-    # of ring difference (clean-clone CI record); i_pwm: five 1 uA cells, nominal (not measured
-    # at the corners); f2: cco2's ring at 10 uA (cco bench) plus its share of pwmdac and the
-    # balance unit, 3 uA a ring, times k2 (an estimate: the freq bench has not been rerun on this
-    # cco2); cco1 and a_vx as measured before cco2's rework (cco1 is unchanged since).
+    # gm: gm bench at each corner (O2 gain and bound; O1 gain and bound); k2: cco bench's
+    # gain_mhz_ua, extracted pair with its taps loaded by the logic's cells (DR-35); i_pwm:
+    # pwmdac's five cells of two stacked units, all PD lines high, O2P and O2N at 0.75 V (a DC deck
+    # of pwmdac alone, build/pw); f2: freq bench (loaded taps, pwmdac of stacked units); a_vx: avx
+    # bench with the low-Vt chop_in, mean of 0, 0.1, 0.5 and 0.9 FS; cco1 as before.
     "tt": dict(
         gm2=102.54, i2b=11.832,     # gm bench, tt (the guard that steers, low-Vt switches)
         gm1=62.316, i1b=1.130,      # gm bench, tt
-        k2=1.085, i_pwm=5.0,        # cco bench, tt; pwmdac nominal
-        f2=12.0, f1=1.0698,         # 8.77 MHz + 3 uA x 1.085 (estimate); freq bench, tt
+        k2=1.028, i_pwm=2.38,       # cco bench, tt (loaded taps); pwmdac DC deck, tt
+        f2=10.021, f1=1.0698,       # freq bench, tt
         k1=0.61825,                 # cco1_mm bench, tt (f1 0.911 MHz at 1.75 uA a ring)
-        a_vx=0.31756,               # avx deck, tt (C_in/C_tot = 0.499)
+        a_vx=0.31812,               # avx bench, tt (low-Vt chop_in)
         tau1_ns=57.1, tau2_ns=33.2,  # guard_gain bench, tt (the guard that steers; O1 0.946, O2 0.943 of static)
     ),
     "ss_1v71_m40": dict(
         gm2=110.12, i2b=11.685,     # gm bench, ss_1v71_m40 (low-Vt switches: the bound was 9.1)
         gm1=80.839, i1b=1.111,      # gm bench, ss_1v71_m40
-        k2=0.893, i_pwm=5.0,        # cco bench, ss_1v71_m40; pwmdac nominal
-        f2=11.0, f1=1.4241,         # 8.31 MHz + 3 uA x 0.893 (estimate); freq bench, ss_1v71_m40
+        k2=0.805, i_pwm=2.36,       # cco bench, ss_1v71_m40 (loaded taps); pwmdac DC deck
+        f2=9.071, f1=1.4241,        # freq bench, ss_1v71_m40
         k1=0.78263,                 # cco1_mm bench, ss_1v71_m40 (f1 1.229 MHz at 1.75 uA a ring)
-        a_vx=0.3115,                # avx deck, ss_1v71_m40, 200 ns after the step: chop_in settles
-                                    # with a time constant of about 50 ns here (0.146 after 30 ns)
+        a_vx=0.33446,               # avx bench, ss_1v71_m40 (low-Vt chop_in; 0.3115 with the
+                                    # standard-Vt switches, which settled with about 50 ns here)
         tau1_ns=53.5, tau2_ns=28.7,  # guard_gain bench, ss_1v71_m40 (O1 1.15, O2 1.16 of static)
     ),
     "ff_1v89_125": dict(
         gm2=89.067, i2b=11.853,     # gm bench, ff_1v89_125
         gm1=36.152, i1b=1.146,      # gm bench, ff_1v89_125
-        k2=1.064, i_pwm=5.0,        # cco bench, ff_1v89_125; pwmdac nominal
-        f2=10.9, f1=0.7581,         # 7.74 MHz + 3 uA x 1.064 (estimate); freq bench, ff_1v89_125
+        k2=1.033, i_pwm=2.40,       # cco bench, ff_1v89_125 (loaded taps); pwmdac DC deck
+        f2=9.144, f1=0.7581,        # freq bench, ff_1v89_125
         k1=0.43872,                 # cco1_mm bench, ff_1v89_125 (f1 0.646 MHz at 1.75 uA a ring)
-        a_vx=0.29521,               # avx deck, ff_1v89_125 (C_in/C_tot = 0.464)
+        a_vx=0.29584,               # avx bench, ff_1v89_125 (low-Vt chop_in)
         tau1_ns=63.3, tau2_ns=37.8,  # guard_gain bench, ff_1v89_125 (O1 0.935, O2 0.889 of static)
     ),
 }

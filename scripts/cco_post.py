@@ -6,10 +6,11 @@ the quiet window, and the window after a current step into ring A with the step'
 - gain_mhz_ua: (ring A's frequency in the step window - its frequency in the quiet window) / step
   current, in MHz per uA; each frequency over the whole cycles (rising TA0 edges) in its window.
   (The deck itself prints fa_mhz, fb_mhz and mismatch_pct.)
-- Tap spacing: in the last whole cycle of ring A in the quiet window (TA0 rising to TA0 rising),
-  the 30 tap edges (each tap rises once and falls once) in time order; the 30 intervals between
-  successive edges (the last one up to the next TA0 rising edge) are printed in phase order, and
-  tap_ratio_min / tap_ratio_max are the smallest and largest of them over T/30 (1 for even taps).
+- Tap spacing: in the last whole cycle of ring A in each window, the quiet one and the one after
+  the step (TA0 rising to TA0 rising), the 30 tap edges (each tap rises once and falls once) in time
+  order; the 30 intervals between successive edges (the last one up to the next TA0 rising edge)
+  are printed in phase order, and tap_ratio_min / tap_ratio_max are the smallest and largest of
+  them over T/30 (1 for even taps) in either window (tap_ratio_*_quiet and _step each alone).
 """
 import os
 import sys
@@ -69,13 +70,18 @@ def main(d):
     thr = vdd / 2
     fa = frequency(t, get(cols, 'ta0'), thr, t0, t1, min_cycles=3)
     fa2 = frequency(t, get(cols, 'ta0'), thr, t2, t3, min_cycles=2)
-    iv, order, period = tap_intervals(t, [get(cols, 'ta%d' % k) for k in range(N_STAGES)], thr, t0, t1)
-    rmin, rmax = tap_ratios(iv, period)
+    taps = [get(cols, 'ta%d' % k) for k in range(N_STAGES)]
     print('gain_mhz_ua = %.4f' % ((fa2 - fa) / 1e6 / (di * 1e6)))
-    print('ring A tap intervals in ns, phase order, T/30 is %.3f ns: %s'
-          % (period / 30 * 1e9, ' '.join('%s %.3f' % (n, x * 1e9) for n, x in zip(order, iv))))
-    print('tap_ratio_min = %.4f' % rmin)
-    print('tap_ratio_max = %.4f' % rmax)
+    ratios = []
+    for label, (w0, w1) in (('quiet', (t0, t1)), ('step', (t2, t3))):
+        iv, order, period = tap_intervals(t, taps, thr, w0, w1)
+        ratios.append(tap_ratios(iv, period))
+        print('ring A tap intervals in the %s window in ns, phase order, T/30 is %.3f ns: %s'
+              % (label, period / 30 * 1e9, ' '.join('%s %.3f' % (n, x * 1e9) for n, x in zip(order, iv))))
+        print('tap_ratio_min_%s = %.4f' % (label, ratios[-1][0]))
+        print('tap_ratio_max_%s = %.4f' % (label, ratios[-1][1]))
+    print('tap_ratio_min = %.4f' % min(r[0] for r in ratios))
+    print('tap_ratio_max = %.4f' % max(r[1] for r in ratios))
 
 
 if __name__ == '__main__':

@@ -17,17 +17,20 @@ N = 15
 WINDOW = 'vdd 1.8\nwindow 0.4e-6 2.4e-6\nstep 2.8e-6 4.0e-6 2.0e-6\n'
 
 
-def ring_edges(units, f1, f2=None, t_step=2.4e-6, t_end=4.0e-6):
+def ring_edges(units, f1, f2=None, t_step=2.4e-6, t_end=4.0e-6, units2=None):
     """Edge times of an inverting 15-stage ring whose 30 phase steps a cycle take `units` (in T/30,
-    summing to 30), at f1 up to t_step and f2 after. Phase step j is tap j mod 15; it rises when
-    j mod 15 + j div 15 is even (TA0 rises, TA1 falls, ..., TA0 falls at step 15, TA1 rises, ...)."""
+    summing to 30), at f1 up to t_step and f2 after (with `units2` after t_step, if given). Phase
+    step j is tap j mod 15; it rises when j mod 15 + j div 15 is even (TA0 rises, TA1 falls, ...,
+    TA0 falls at step 15, TA1 rises, ...)."""
     f2 = f1 if f2 is None else f2
-    cum = np.concatenate([[0.0], np.cumsum(units)[:-1]]) / 30.0
+    cum1 = np.concatenate([[0.0], np.cumsum(units)[:-1]]) / 30.0
+    cum2 = cum1 if units2 is None else np.concatenate([[0.0], np.cumsum(units2)[:-1]]) / 30.0
     ph_step = f1 * t_step
     edges = {k: [] for k in range(N)}
     n = 0
     while True:
         for j in range(30):
+            cum = cum1 if n + 0.05 < ph_step else cum2
             ph = n + 0.05 + cum[j]
             t = ph / f1 if ph < ph_step else t_step + (ph - ph_step) / f2
             if t > t_end:
@@ -36,11 +39,11 @@ def ring_edges(units, f1, f2=None, t_step=2.4e-6, t_end=4.0e-6):
         n += 1
 
 
-def write_case(d, units, f1=8e6, f2=None, drop_tap=None):
+def write_case(d, units, f1=8e6, f2=None, drop_tap=None, units2=None):
     """Waves (0.1 ns grid, 0.4 ns linear edges) and window file of a ring with the given spacing."""
     t = np.arange(0, 4.0e-6, 0.1e-9)
     cols = {}
-    for k, ev in ring_edges(units, f1, f2).items():
+    for k, ev in ring_edges(units, f1, f2, units2=units2).items():
         pts_t, pts_v = [0.0], [0.0 if ev[0][1] else VDD]
         for te, rising in ev:
             lo, hi = (0.0, VDD) if rising else (VDD, 0.0)
@@ -126,3 +129,20 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / 'scripts' / 'cco_post.py')], capture_output=True, text=True,
                        env=dict(os.environ, SIGNOFF_DIR=str(tmp_path / 'empty')))
     assert r.returncode != 0 and 'cco_post: error: missing bench output' in r.stderr
+
+
+@pytest.mark.parametrize('quiet_short', [True, False])
+def test_worst_window_in_both_orders(tmp_path, capsys, quiet_short):
+    # one window has an interval of 0.5 and one of 1.5 (T/30 units); the other is even: the
+    # figures are the worst of the two windows, whichever window holds the uneven one
+    uneven = [1.0] * 30
+    uneven[4], uneven[9] = 0.5, 1.5
+    even = [1.0] * 30
+    write_case(tmp_path, uneven if quiet_short else even, units2=even if quiet_short else uneven)
+    vals, _ = run_post(tmp_path, capsys)
+    assert vals['tap_ratio_min'] == pytest.approx(0.5, abs=0.02)
+    assert vals['tap_ratio_max'] == pytest.approx(1.5, abs=0.02)
+    window = 'quiet' if quiet_short else 'step'
+    other = 'step' if quiet_short else 'quiet'
+    assert vals['tap_ratio_min_' + window] == pytest.approx(0.5, abs=0.02)
+    assert vals['tap_ratio_min_' + other] == pytest.approx(1.0, abs=0.02)

@@ -549,3 +549,42 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   many iterations a point.
 - Cause: not found yet; the cost is count times iterations, and both are the design's (the count
   is cut in the logic; the iterations per point are not yet understood).
+
+## The input chopper barely conducted at ss_1v71_m40 (chop_in, schematic; DR-31)
+- Seen: avx bench (benches/avx.sp: chop_in, cnet, dacdrv and gm on transistors, CH and GUARD from
+  the logic's own kit cells), standard-Vt chop_in: the VXP - VXN time constant after a chop edge
+  10 to 44 ns at ss_1v71_m40 (at 0 FS two edges drift away from their level within 28 ns), a_vx
+  0.2996 / 0.3058 / 0.4174 / 0.3499 V/FS at 0 / 0.1 / 0.5 / 0.9 FS (34% apart); 5.6 ns at 0 FS at
+  tt; noise row 19.5 uV at ss_1v71_m40.
+- Cause: nfet 6/0.15 and pfet 18/0.15 standard-Vt at the 0.9 V common mode: 23 kOhm at
+  ss_1v71_m40, 1.0 kOhm at tt (1 mV across, operating point).
+- Fix: low-Vt nfet 24/0.15 with pfet 72/0.35 (at most 115 / 246 / 91 Ohm from 0.42 to 1.38 V at
+  tt / ss_1v71_m40 / ff_1v89_125), two local inverters for the gates (CH and CHB each drive one
+  inverter; the four gates share one line pair, so AP and AN get the same injected charge), a
+  low-Vt reset short. avx: tau 2.6 to 3.8 ns at 0.1 to 0.9 FS at every corner; noise
+  13.3 / 9.3 / 24.8 uV (hand runs of the noise bench).
+- Open: tau at 0 FS 3.66 / 4.71 / 4.71 ns at tt / ss_1v71_m40 / ff_1v89_125 and the a_vx spread
+  0.23 / 0.32 / 0.21%, neither moved by switches 1.5 or 2 times as wide (hand runs at
+  ss_1v71_m40): at ss the small-signal time constant of AP - AN is 3.8 to 4.2 ns (the 1 kOhm
+  source and the summing node's capacitance); at ff a slow tail of about 0.1 mV on VX sets the fit
+  while AP - AN settles with 1.8 ns. The spread is static (the same in the last CLK-high halves of
+  each half period). A short deck at ss, 0.9 FS, with gm's internal nodes and the DAC lines saved:
+  at each chop edge the DAC flips in 1 to 2 ns while the input follows with tau about 3.4 ns,
+  VXP - VXN swings to +0.41 V for about 10 ns with VXN at -0.22 V, gm's DA and DB take about 60 ns
+  to recover, and the DAC's pfet rise (source at VREF) kicks AP/AN's common mode by -0.35 V at ss;
+  the static spread's cause is not shown yet (gm's input capacitance and dacdrv are the likely
+  places, not chop_in).
+
+## Taps 0, 5 and 10 loaded eight times as much as the others (cco2 with the logic's cells, extracted, tt; DR-35)
+- Seen: the cco bench with each tap loaded by the mapped logic's own cells on it (tap_loads,
+  written by make from the mapped logic: 45 cells, taps 0, 5 and 10 of each ring drive about eight
+  inputs, the others one XOR input) and the top level's 5 fF tap wire, instead of 2 fF a tap:
+  ring A's intervals over T2/30 are 0.86 to 1.23 at 10 uA and 0.83 to 1.27 at 12 uA (the circuit's
+  ring current with pwmdac's share is about 13 uA), against the 0.75 to 1.25 rows (`signoff sim
+  signoff/thinring.toml cco --corner tt --samples 0`, extracted pair). The longest interval ends at
+  TA0's falling edge (3.98 ns against 3.14), the loaded tap's late edge; the rising intervals are
+  also about 20% longer than the falling ones all round the ring at 12 uA. The freq bench with the
+  same loads: f2 11.54 MHz, the nearest low-order ratio 3.84% away at tt (DR-4's 3%: met there).
+- Cause: the lead flops, muxes and parity gates hang on taps 0, 5 and 10 directly.
+- Fix (not built yet): one buffer on each of taps 0, 5 and 10 for the lead logic, so that each tap
+  drives its phase XOR and one buffer; it must go through the epd bench at every corner.

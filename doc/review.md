@@ -2,7 +2,8 @@
 
 The first review of the plan found DR-1 to DR-13 (the plan's design review); the review of the first
 whole-circuit cut found DR-14 to DR-20, the review of the plan for the detector, corners and core
-DR-21 to DR-25, and the rerun at default tolerances DR-26 and DR-27. For each: what it found, the fix as built, the test or run that covers it, and its latest result with the run that
+DR-21 to DR-25, the rerun at default tolerances DR-26 and DR-27, and the review of the detector,
+the drawn pair and the loop at the corners DR-28 to DR-36. For each: what it found, the fix as built, the test or run that covers it, and its latest result with the run that
 made it. "Not yet run" and "not built yet" are said plainly. The second review's cases are in
 doc/design_review.rst.
 
@@ -35,3 +36,12 @@ doc/design_review.rst.
 | DR-25 | checks that pass for the wrong reason | make mc runs cco1's pair as an input-referred offset; gm's figure labelled a chopped residual; the layout fault is one LVS catches | make mc record; signoff's fault check | make mc at tt, 30 samples (seeds 1 to 30, schematic, before cco2's source rework): cco2 mismatch 2.74% (mean ± 3σ), cco1 offset 0.256% FS (|mean| + 3σ) against 0.25% FS: unmet, gm chopped residual 1.64% FS, DAC INL 0.017 and DNL 0.021 code; cco2's ring_mismatch on the extracted pair after the rework 2.55% (`signoff sim signoff/thinring.toml cco --corner tt`, 30 samples, 761 s), -3.13 / +3.60% on the schematic with the same seeds; layout fault: cco2_source_via caught by LVS (signoff run signoff/cco2.toml, faults: 1 of 1) |
 | DR-26 | the loop slewed too slowly at ss and ff | gm's O2 tail 12 uA (6 uA sinks a side), pwmdac 5 uA | step bench at every corner; gm bench (O2 bound 11.8 uA, 102 uS at tt) | step bench, hand runs (schematic cco2 before its source rework, 0.2 ns, bypass=0): 1.34 / 10.0 / 1.34% FS at tt / ss_1v71_m40 / ff_1v89_125 with pwmdac's balance unit (3958 / 4168 / 3798 s), 1.54 / 9.80 / 1.61% FS before it (at ss_1v71_m40 the code overshot to 127 and stayed clamped for 10 clocks); CI stops the bench after 45 minutes, so the row has no CI figure; loop model (each corner's block numbers, tau1 95 ns, tau2 14 ns) 1.54 / 2.72 / 1.93% FS |
 | DR-27 | the transistor loop lagged the ramp | block numbers measured at every corner and carried into the model; loop re-sized from them | ramp at every corner beside the model | previous design: step 14.6 / 9.6 / 3.78% FS at tt / ss_1v71_m40 / ff_1v89_125 at a 1 ns step, which invented the tt figure: 1.14% FS at tt at 0.2 ns (hand run); this design: no step figure (the bench does not end in CI's time); the guard's charge loss slows both paths (guard_gain deck; loop model with the lag 1.54 / 2.72 / 1.54% FS) |
+| DR-28 | the guard's short throws away the rings' input-node charge (11 to 14 dB of model SNDR) | GUARD_ROW_FIX | guard_gain at every corner (each path at least 0.9 of its static gain); the loop model's SNDR with the measured shares; the noise row at every corner | GUARD_ROW_RESULT |
+| DR-29 | the whole circuit costs about a second of simulation a nanosecond | the cost as a design budget: the logic cut (LOGIC_ROW_FIX), the bias's start-up boost (reset 1 us in the step bench), the ramp from the operating point with reset held | cost deck (`make cost`): seconds per simulated us, time points a ns, iterations a point, MOSFETs; wall times of the whole-circuit benches | COST_ROW_RESULT |
+| DR-30 | the step at ss_1v71_m40 overshoots into the clamp | not fixed yet: the loop's damping at ss with its measured shares (DR-28's fix raises them) | short step deck at ss (count, lead, TA0, TB0 saved), then the step and the ramp at every corner | the review's deck (b6ed9ac): the phase itself runs past the top fold, the count follows it; not yet rerun on this design |
+| DR-31 | the input chopper barely conducts at ss_1v71_m40 | chop_in: low-Vt transmission gates (nfet 24/0.15, pfet 72/0.35), local gate inverters, low-Vt reset short; gm's demodulator and guard switches: GM_SWITCHES | avx bench at every corner (rows chop_settling, avx_flatness): time constant at most 3.9 ns, a_vx equal within 0.2% at 0, 0.1, 0.5, 0.9 FS | avx (schematic, hand runs of `signoff sim ... avx --corner C`): tau 3.02 / 3.75 / 2.70 ns at 0.1 to 0.9 FS but 3.66 / 4.71 / 4.71 ns at 0 FS at tt / ss_1v71_m40 / ff_1v89_125; a_vx spread 0.23 / 0.32 / 0.21% (before: 34% at ss_1v71_m40): both rows unmet (pending) |
+| DR-32 | cco1's offset referred through the wrong gain | the offset referred through the loop's measured kHz per code (guard_gain) | guard_gain at tt with make mc's worst seed against the post's figure | DR32_RESULT |
+| DR-33 | the cco1 slip check cannot see a slip | cco1's phase difference from its rings' tap-0 edges (two saved nets in the step, ramp and overload decks), slips counted as fold crossings with 0.02 cycle hysteresis, the excursion from the middle of the detector's half cycle (dsm_measure.ring_turns) | pytest: synthetic transits at 0.07 and 0.35 cycle a us each count one, both signs, five folds counted five times, a stopped ring fails | tests pass (`make test`); on transistors: a short step deck at tt wrote both taps (the step bench's first 19 clocks) |
+| DR-34 | a request re-asserted while the event is high is never clocked | DR34_FIX | the mapped logic on transistors with PWL taps at every corner: a fold then a reversal 0.5 to 3 ns later in 0.1 ns steps | DR34_RESULT |
+| DR-35 | the cco bench does not load the taps as the circuit does | the cco and freq benches load each tap with the mapped logic's own cells on it and the top level's tap wire (tap_loads, written by make from the mapped logic); the cco bench's tap rows take the worse of 10 uA and 12 uA a ring | tap_spacing_min / tap_spacing_max and DR-4's clearance on the loaded benches at every corner | TAPS_RESULT |
+| DR-36 | checks stopped by the clock | not fixed: the ramp and the step still cost more than CI's two hours allow (DR-29) | the CI record: every loop bench ends with its figures at every corner | CI36_RESULT |

@@ -40,11 +40,11 @@ def test_worst_picks_the_largest_magnitude_in_either_order():
 
 
 def test_gm_residual_is_labelled_and_scaled(tmp_path):
-    # 0.0634 uA / 62.344 uA/V = 1.017 mV at VX; / a_vx at tt (0.31756 V/FS) = 0.32% FS
+    # 0.0634 uA / 62.344 uA/V = 1.017 mV at VX; / a_vx at tt (0.31812 V/FS) = 0.32% FS
     fig = {"gm1_us": 62.344, "gm2_us": 56.2, "i_o1p_dc_ua": 1.7767, "i_o1n_dc_ua": 1.7133}
     write_samples(tmp_path, "gm", [(7, fig, {}), (8, fig, {})])
     lines = mc_post.summary("gm", mc_post.samples(tmp_path, "gm", "tt"), "tt")
-    assert float(lines[1].split()[-1]) == pytest.approx(100 * 0.0634 / 62.344 / 0.31756, rel=1e-3)
+    assert float(lines[1].split()[-1]) == pytest.approx(100 * 0.0634 / 62.344 / 0.31812, rel=1e-3)
     assert "chopped residual" in lines[-1]
 
 

@@ -458,7 +458,9 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   sigma and the two netlists draw different values for each device, so either figure can land on
   either side of 3% while the O2x diode stays the largest term.
 
-## The guard steered off the rings' input nodes: a rework studied on the schematic, not adopted yet (gm; DR-2, DR-26)
+## The guard steered off the rings' input nodes: a rework studied on the schematic, adopted later (gm; DR-2, DR-26)
+- (This first study was not adopted; the design built from it is in "The guard that keeps the
+  rings' charge" below.)
 - Aim: keep the guard's blanking (DR-2) without shorting O1P/O1N and O2P/O2N (guard-charge).
 - Rework studied: the guard no longer touches the rings' nodes. The O2 pair's drains and sinks
   pass to the demodulator through a switch that opens in the guard, and another steers both into
@@ -588,3 +590,44 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - Cause: the lead flops, muxes and parity gates hang on taps 0, 5 and 10 directly.
 - Fix (not built yet): one buffer on each of taps 0, 5 and 10 for the lead logic, so that each tap
   drives its phase XOR and one buffer; it must go through the epd bench at every corner.
+
+## The guard that keeps the rings' charge (gm, schematic; DR-28, DR-31, DR-32)
+- Built: while CLK is high Q2P/Q2N reach the demodulator through low-Vt transmission gates; in the
+  guard they go to a dummy diode DM2 (two units of cco2's input diode, held at 2 uA). The O1
+  limiter's drains go to a dummy DM1 in the guard, and two common-mode sources of half the
+  limiter's tail take their place on Q1P/Q1N, so cco1's DC current stays (1.742 uA a ring open,
+  1.769 shut, tt). The old shorting switches are gone; demodulator and steering switches are
+  low-Vt. gm draws 69.0 uA at tt (62.9 before).
+- guard_gain at every corner (`signoff sim benches/long.toml guard_gain --corner C`, its new post):
+  O1 0.946 / 1.15 / 0.935 and O2 0.943 / 1.16 / 0.889 of the static gain at tt / ss_1v71_m40 /
+  ff_1v89_125 (0.195 and 0.33 at tt before). With the guard held open (hand runs at tt and ff) the
+  guard passes all of its half period (0.516 / 0.527 O1, 0.510 / 0.525 O2 of the open figure), so
+  ff's O2 shortfall (0.889 against 0.9) is in the block numbers the static gain is built from
+  (with no guard at all O2 reads 0.847 of static there), not the guard. The shares over 1 at ss
+  come from the deck driving VX through the DAC while a_vx at ss came through the old chop_in.
+- The guard-shut noise of cco1's DC sources (noise bench, ff_1v89_125): with the nodes no longer
+  shorted, whatever drives cco1 in the guard reaches it with no signal beside it. With the old
+  sources (five units of W=2 L=16 on VBP) the noise read 17.06 / 23.47 / 32.31 uV, 0.65 pA/rtHz of
+  O1 current at 2 MHz while the guard is shut: VBP's units run at about 0.24 V overdrive. Fix:
+  low-Vt W=0.42 L=12 sources from a local VBPL at about 0.65 V overdrive: 13.01 / 18.73 / 24.23 uV
+  (the noise post now folds the guard-shut .noise with the guard's duty).
+- Tried and reverted: the O2 pair with nf=2 (half the drain junction on Q2P/Q2N): the O2 drive at
+  ff did not move (489.4 against 488.4 kHz at code 61).
+- Consequence in the loop: pwmdac's current reaches cco2 in both halves now (the short had
+  cancelled its difference while CLK was low), twice its earlier drive: the loop model with 5 uA
+  gave the step 3.58% FS and 73.2 dB at ss_1v71_m40; pwmdac is now five cells of two stacked units
+  (2.38 / 2.36 / 2.40 uA at tt / ss_1v71_m40 / ff_1v89_125, a DC deck of pwmdac alone).
+
+## The guard_gain deck's cco2 ran at half speed (deck, tt)
+- Seen: 4.1 to 4.9 MHz against 8.77 on the cco bench, and the 20-cycle measurement failed at ss
+  and ff. Cause (a short deck with TA0, TB0, O2P, O2N and cco1's tap saved): each cco2 ring stood
+  still about 600 ns once per cco1 cycle while cco1's tap was high: the deck's B-sources named
+  cco1's taps ta1/tb1, which SPICE, ignoring case, joined to cco2's tap-1 nets TA1/TB1. Fix: nets
+  c1ta/c1tb; f2 reads 8.39 MHz at tt. The earlier O2 shares (0.70, 0.33) rest on the stalled rings.
+
+## The guard_gain deck parked VX at the held code (deck, tt)
+- Seen: with the new guard, O1 read 0.63 of static and O2 0.94; VX was +0.4 mV at CH=0 and
+  -24.4 mV at CH=1 (code 61), gm's O1 current 0.02 uA in one phase and 0.94 in the other.
+- Cause: reset stored the code-61 charge of one CH phase, which R_b·C_tot (about 23 us) keeps;
+  half the chopped swing stays as a part that does not chop and drives the limiter into its bound.
+- Fix: the deck holds the logic's reset code 64 until release; O1 then reads 0.946.

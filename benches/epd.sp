@@ -212,10 +212,11 @@ Cl_dout0 dout0 0 8f
 
 .control
 * The flop clock nets of the detector, one place: the post takes every vector of epd_clocks.txt
-* as a clock net and prints min_pulse_<net>_ns for each (mapped netlist of 198 cells: taps 0, 5
-* and 10 of both rings clock lead's flip-flops, wa and wb write lead, ev clocks the Gray count,
-* sclk the sampling flops, clk DOUT and the reset flop).
-set clocknets = ( ta0 ta5 ta10 tb0 tb5 tb10 xdut.wa xdut.wb xdut.ev xdut.sclk clk )
+* as a clock net and prints min_pulse_<net>_ns for each (mapped netlist of 220 cells: the rings'
+* parities pa and pb of taps 0, 5 and 10 clock lead's flip-flops, wa and wb write lead, ev
+* clocks the Gray count, sclk the sampling flops and DOUT's latches, clk the reset flop and,
+* inverted, the chop divider).
+set clocknets = ( xdut.pa xdut.pb xdut.wa xdut.wb xdut.ev xdut.sclk clk )
 set signals = ( clk rst_n dout6 dout5 dout4 dout3 dout2 dout1 dout0 ta0 tb0 vdi gen )
 save $signals $clocknets
 run

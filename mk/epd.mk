@@ -5,12 +5,17 @@
 #                              the reference) against a 1 ns step and against reltol=3e-3
 #                              trtol=10 chgtol=1e-13 with a 1 ns step, each compared with the
 #                              reference by scripts/compare_runs.py (about two hours)
-.PHONY: epd epd-settings
+#   make epd-rearm C=tt        DR-34: the mapped logic alone, both rings' tap 0 edges swept through
+#                              coincidence at a fold; Q5 against lead, ev's low times
+.PHONY: epd epd-settings epd-rearm
 EPD_OUT := build/epd
 EPD_SET := build/epd_settings
 
 epd: all
 	signoff sim $(SIGNOFF_CONFIG) epd --corner $(C) --out $(EPD_OUT)/$(C)
+
+epd-rearm: logic
+	signoff sim benches/long.toml epd_rearm --corner $(C) --out build/epd_rearm/$(C)
 
 # The reference is signoff's run; the other two are its deck and cells with the .tran step and
 # the options changed, run by ngspice in their own folders (one thread each), measured by the same post.

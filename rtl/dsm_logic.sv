@@ -5,8 +5,9 @@
 // of one clock period" and "The code"; plan, "Signal path"; design review DR-1, DR-7 to DR-10.
 //
 // Cells that set timing or that must keep their structure (phase XORs, the delay chain, the
-// direction latch, the popcount adders, the matched DAC line gates, the chop divider and the
-// reset flop) are kit cells instantiated here; Yosys maps the rest onto sky130_fd_sc_hd.
+// direction latch, lead's selectors, the popcount adders, the DAC line gates, DOUT's latches,
+// the chop divider and the reset flop) are kit cells instantiated here; Yosys maps the rest
+// onto sky130_fd_sc_hd.
 // The whole circuit is simulated as cell transistors, so every cell is paid for at every time
 // step: few cells, and little toggling at ring rate.
 //
@@ -22,7 +23,7 @@ module dsm_logic (
   input  logic        CLK,    // 16 MHz
   input  logic        RST_N,  // active-low reset
   output logic [17:0] DP,     // DAC lines, p side: {Q7,Q6,Q5,U[14:0]} of the sample XOR CH
-  output logic [17:0] DN,     // DAC lines, n side: NOT DP, through matched XNOR gates
+  output logic [17:0] DN,     // DAC lines, n side: NOT DP, one inverter on each DP line
   output logic        CH, CHB,          // chop, f_CLK/8, changes on falling CLK edges
   output logic        GUARD, GUARDB,    // GUARD = 1 while CLK is low and during reset
   output logic        RST, RSTB,        // reset of the analog blocks, released on a rising CLK
@@ -85,8 +86,8 @@ module dsm_logic (
   // ---------------------------------------------------------------- lead (DR-8, DR-21)
   // lead = 1 when ring B leads ring A (phase difference, modulo one cycle, in (0.5, 1)).
   // Each ring's taps 0, 5 and 10 have six edges a cycle, five stages (T2/6) apart; each edge
-  // clocks a flop that takes the other ring's same tap (rising edge: the tap; falling edge: its
-  // complement, so both flops store "lead").  Both rings observe: the faster ring's edges are
+  // samples the other ring's same tap (rising edge: the tap; falling edge: its complement, so
+  // every sample is "lead").  Both rings observe: the faster ring's edges are
   // the more frequent, so the update interval is at most T_fast/6 whichever way the phase runs
   // (DR-21: |Δf|max·(T_fast/6 + retiming) ≤ 0.4 cycle and < 31 ns).
   //   ring A, tap k:  rising TA_k takes TB_k;      falling TA_k takes NOT TB_k
@@ -102,28 +103,65 @@ module dsm_logic (
   // (the same four pulse cells on the whole epd bench).  A retiming that follows the sampling
   // ring's own stages instead lets a slow ring's old sample land after a fresh one of the fast
   // ring (loop model: slips from 6.75 MHz at ff_1v89_125; doc/failures.md).
-  logic [2:0] mra, mfa, ma3, mrb, mfb, mb3;
-  for (genvar i = 0; i < 3; i++) begin : g_lead
-    localparam int k = 5 * i;
-    always_ff @(posedge TA[k] or negedge rstb)
-      if (!rstb) mra[i] <= 1'b0; else mra[i] <= TB[k];
-    always_ff @(negedge TA[k] or negedge rstb)
-      if (!rstb) mfa[i] <= 1'b0; else mfa[i] <= ~TB[k];
-    always_ff @(posedge TB[k] or negedge rstb)
-      if (!rstb) mrb[i] <= 1'b0; else mrb[i] <= ~TA[k];
-    always_ff @(negedge TB[k] or negedge rstb)
-      if (!rstb) mfb[i] <= 1'b0; else mfb[i] <= TA[k];
-    // the flop that took tap k's last edge: the rising one while the tap is high
-    (* keep *) sky130_fd_sc_hd__mux2_1 u_ma (.A0(mfa[i]), .A1(mra[i]), .S(TA[k]), .X(ma3[i]));
-    (* keep *) sky130_fd_sc_hd__mux2_1 u_mb (.A0(mfb[i]), .A1(mrb[i]), .S(TB[k]), .X(mb3[i]));
-  end
-  // Which of taps 0, 5, 10 moved last: the six edges run TA0 up, TA5 down, TA10 up, TA0 down,
-  // TA5 up, TA10 down, so after an edge of tap 0 TA0 == TA5, of tap 5 TA5 == TA10, of tap 10
-  // TA10 == TA0 (exactly one pair is equal at any time).  The choice holds until the next edge,
-  // five stages later (about 7.6 ns at a 22 MHz ring), after the write pulse has ended.
-  logic ma, mb, pa, pb, wa, wb, set_a, rst_a, set_b, rst_b, lead, lead_n, rst_l;
-  assign ma = (TA[0] ~^ TA[5]) ? ma3[0] : ((TA[5] ~^ TA[10]) ? ma3[1] : ma3[2]);
-  assign mb = (TB[0] ~^ TB[5]) ? mb3[0] : ((TB[5] ~^ TB[10]) ? mb3[1] : mb3[2]);
+  // The samples: the six edges of a ring's taps 0, 5 and 10 run T0 up, T5 down, T10 up, T0
+  // down, T5 up, T10 down, and each toggles the parity p = T0 ^ T5 ^ T10, so p falls at every
+  // rising tap edge and rises at every falling one ((T0,T5,T10) = 010 -> 110 makes p 1 -> 0).
+  // So two flops a ring, clocked by p's two edges, take the samples of all six edges: x on p
+  // falling (rising tap edges), y on p rising (falling tap edges), each through a one-of-three
+  // selector (a222oi) of the other ring's taps.  The selector's terms come from the ring's own
+  // taps and hand over five stages away from the edges that use them, so the selected term is
+  // the same just before and just after each of its edges (no select change at a clock):
+  //   x (rising edges):  T0 up: T5 & ~T10;  T10 up: T0 & ~T5;   T5 up: T10 & ~T0
+  //   y (falling edges): T5 down: T0 & ~T10; T0 down: T10 & ~T5; T10 down: T5 & ~T0
+  // (each exactly one of three true at any time).  The AOI inverts: ring A's x stores NOT TB_k
+  // (NOT lead's sample) and y NOT TB_k (the sample); ring B's x stores NOT TA_k (the sample) and
+  // y NOT TA_k (NOT the sample).  The newest sample is y's while p is high, x's while it is low,
+  // and holds until the ring's next tap edge, five stages later (about 7.6 ns at a 22 MHz ring),
+  // after the write pulse has ended.  The flops' clock comes one XOR3 after the tap edge (0.34
+  // to 0.40 ns, the kit's tt Liberty at 3 to 9 fF) and their data one AOI after the other
+  // ring's tap (0.07 to 0.10 ns falling, 0.25 to 0.35 ns rising), so a flop takes the other
+  // ring's tap up to about 0.3 ns later than a flop clocked by the tap itself: within that much
+  // of a fold both rings' samples may say that the other ring leads (with flops on the taps,
+  // within a setup time both said that they lead themselves), and the later write, which lands
+  // last, names the ring whose edge came first.  (Before: six flops a ring, one for each tap
+  // and edge direction, and a mux tree choosing the one that moved last; 252 transistors a
+  // ring against 130 here.)
+  logic pa, pb;
+  logic [2:0] sxa, sya, sxb, syb;   // selector terms: index 0, 1, 2 = data of tap 0, 5, 10
+  logic axa, aya, axb, ayb, xa, ya, xb, yb, xan, ybn;
+  // ring A's terms (nor2b: Y = NOT A AND B_N)
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sxa0 (.A(TA[10]), .B_N(TA[5]),  .Y(sxa[0]));  // T5 & ~T10
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sxa2 (.A(TA[5]),  .B_N(TA[0]),  .Y(sxa[2]));  // T0 & ~T5
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sxa1 (.A(TA[0]),  .B_N(TA[10]), .Y(sxa[1]));  // T10 & ~T0
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sya1 (.A(TA[10]), .B_N(TA[0]),  .Y(sya[1]));  // T0 & ~T10
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sya0 (.A(TA[5]),  .B_N(TA[10]), .Y(sya[0]));  // T10 & ~T5
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sya2 (.A(TA[0]),  .B_N(TA[5]),  .Y(sya[2]));  // T5 & ~T0
+  // ring B's terms, the same on TB
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sxb0 (.A(TB[10]), .B_N(TB[5]),  .Y(sxb[0]));
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sxb2 (.A(TB[5]),  .B_N(TB[0]),  .Y(sxb[2]));
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_sxb1 (.A(TB[0]),  .B_N(TB[10]), .Y(sxb[1]));
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_syb1 (.A(TB[10]), .B_N(TB[0]),  .Y(syb[1]));
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_syb0 (.A(TB[5]),  .B_N(TB[10]), .Y(syb[0]));
+  (* keep *) sky130_fd_sc_hd__nor2b_1 u_syb2 (.A(TB[0]),  .B_N(TB[5]),  .Y(syb[2]));
+  // selectors: NOT (the other ring's tap k), k chosen by the terms
+  (* keep *) sky130_fd_sc_hd__a222oi_1 u_axa (.A1(sxa[0]), .A2(TB[0]), .B1(sxa[1]), .B2(TB[5]),
+                                              .C1(sxa[2]), .C2(TB[10]), .Y(axa));
+  (* keep *) sky130_fd_sc_hd__a222oi_1 u_aya (.A1(sya[0]), .A2(TB[0]), .B1(sya[1]), .B2(TB[5]),
+                                              .C1(sya[2]), .C2(TB[10]), .Y(aya));
+  (* keep *) sky130_fd_sc_hd__a222oi_1 u_axb (.A1(sxb[0]), .A2(TA[0]), .B1(sxb[1]), .B2(TA[5]),
+                                              .C1(sxb[2]), .C2(TA[10]), .Y(axb));
+  (* keep *) sky130_fd_sc_hd__a222oi_1 u_ayb (.A1(syb[0]), .A2(TA[0]), .B1(syb[1]), .B2(TA[5]),
+                                              .C1(syb[2]), .C2(TA[10]), .Y(ayb));
+  always_ff @(negedge pa or negedge rstb) if (!rstb) xa <= 1'b0; else xa <= axa;
+  always_ff @(posedge pa or negedge rstb) if (!rstb) ya <= 1'b0; else ya <= aya;
+  always_ff @(negedge pb or negedge rstb) if (!rstb) xb <= 1'b0; else xb <= axb;
+  always_ff @(posedge pb or negedge rstb) if (!rstb) yb <= 1'b0; else yb <= ayb;
+  // the newest sample of each ring, as lead's value
+  logic ma, mb, wa, wb, set_a, rst_a, set_b, rst_b, lead, lead_n, rst_l;
+  (* keep *) sky130_fd_sc_hd__inv_1  u_xan (.A(xa), .Y(xan));
+  (* keep *) sky130_fd_sc_hd__inv_1  u_ybn (.A(yb), .Y(ybn));
+  (* keep *) sky130_fd_sc_hd__mux2_1 u_ma (.A0(xan), .A1(ya),  .S(pa), .X(ma));
+  (* keep *) sky130_fd_sc_hd__mux2_1 u_mb (.A0(xb),  .A1(ybn), .S(pb), .X(mb));
   (* keep *) sky130_fd_sc_hd__xor3_1 u_pa (.A(TA[0]), .B(TA[5]), .C(TA[10]), .X(pa));
   (* keep *) sky130_fd_sc_hd__xor3_1 u_pb (.A(TB[0]), .B(TB[5]), .C(TB[10]), .X(pb));
   // Retiming chains: each parity through eleven dlygate4sd3_1 (the retiming) and four
@@ -236,24 +274,31 @@ module dsm_logic (
   assign q5s = q6s ^ s0;
 
   // ---------------------------------------------------------------- DAC lines
-  // DP = line XOR CH, DN = NOT DP, each from its own XOR / XNOR (equal delay from both inputs).
-  // Unary line k: Uk = Φsk XOR Q5s, so DPk = Φsk XOR z with z = Q5s XOR CH (fan-out 30: x4).
-  (* keep *) sky130_fd_sc_hd__xor2_4 u_z (.A(q5s), .B(CH), .X(z));
+  // DP = line XOR CH from one xor2_1 a line; DN = NOT DP through an inv_1 on the DP line (it
+  // drives the same dacdrv gate as DP does).  DN follows DP by one inverter delay on every edge,
+  // both directions alike: +0.11 / +0.18 / +0.08 ns on line 13 at tt / ss_1v71_m40 /
+  // ff_1v89_125 (dn_skew_ns of the logic_gate bench; an XNOR a line, as before, gave -0.11 /
+  // -0.21 / -0.07 ns from the XOR / XNOR mismatch, at 8 more transistors a line).  A skew
+  // delays the line's differential step by half its value (under 0.1 ns, against the 1.2 to
+  // 1.5 ns sampling delay already in the loop) and adds a common-mode blip of its length that
+  // the differential transconductor rejects; the step's charge is unchanged.
+  // Unary line k: Uk = Φsk XOR Q5s, so DPk = Φsk XOR z with z = Q5s XOR CH (fan-out 15: x2).
+  (* keep *) sky130_fd_sc_hd__xor2_2 u_z (.A(q5s), .B(CH), .X(z));
   for (genvar k = 0; k < 15; k++) begin : g_dac
-    (* keep *) sky130_fd_sc_hd__xor2_1  u_p (.A(ps[k]), .B(z), .X(DP[k]));
-    (* keep *) sky130_fd_sc_hd__xnor2_1 u_n (.A(ps[k]), .B(z), .Y(DN[k]));
+    (* keep *) sky130_fd_sc_hd__xor2_1 u_p (.A(ps[k]), .B(z), .X(DP[k]));
+    (* keep *) sky130_fd_sc_hd__inv_1  u_n (.A(DP[k]), .Y(DN[k]));
   end
   logic [2:0] qs;
   assign qs = {q7s, q6s, q5s};
   for (genvar k = 0; k < 3; k++) begin : g_dacb
-    (* keep *) sky130_fd_sc_hd__xor2_1  u_p (.A(qs[k]), .B(CH), .X(DP[15+k]));
-    (* keep *) sky130_fd_sc_hd__xnor2_1 u_n (.A(qs[k]), .B(CH), .Y(DN[15+k]));
+    (* keep *) sky130_fd_sc_hd__xor2_1 u_p (.A(qs[k]), .B(CH), .X(DP[15+k]));
+    (* keep *) sky130_fd_sc_hd__inv_1  u_n (.A(DP[15+k]), .Y(DN[15+k]));
   end
 
   // ---------------------------------------------------------------- DOUT
   // Σ = popcount of Φs by 11 full adders; ΣU = Q5s ? 15 − Σ : Σ = Σ XOR Q5s.
-  // DOUT = 16·cnt + ΣU of the sample, registered on the next rising CLK edge: DOUT after
-  // rising edge k+1 is the code sampled about 1.5 ns after rising edge k (one clock of latency).
+  // DOUT = 16·cnt + ΣU of the sample, registered as below: DOUT after rising edge k+1 (through
+  // CLK high) is the code sampled about 1.5 ns after rising edge k (one clock of latency).
   logic [4:0] sa, ca;
   logic       sb0, cb0, cb1, sc0, cc0, sc1, cc1, cc2;
   logic [3:0] sum;
@@ -268,9 +313,27 @@ module dsm_logic (
   (* keep *) sky130_fd_sc_hd__fa_1 u_c2 (.A(sc0), .B(sc1), .CIN(cb1), .SUM(sum[1]), .COUT(cc2));
   (* keep *) sky130_fd_sc_hd__fa_1 u_d0 (.A(cc0), .B(cc1), .CIN(cc2), .SUM(sum[2]), .COUT(sum[3]));
 
-  always_ff @(posedge CLK or negedge rstb)
-    if (!rstb) DOUT <= 7'd64;
-    else       DOUT <= {q7s, q6s, q5s, sum ^ {4{q5s}}};
+  // Register: seven latches, transparent while sclk is low, so that the sampling flops are the
+  // master and these the slave of one register (20 transistors a bit against a flop's 28).  The
+  // latches open when sclk falls, 1.6 / 1.5 / 1.3 ns after the falling CLK edge at tt /
+  // ss_1v71_m40 / ff_1v89_125 (logic_gate: the delay chain's falling edge), when the sample of
+  // rising edge k has stood for some 30 ns, and close
+  // at sclk's rising edge about 1.5 ns after rising edge k+1, as the flops take the next sample
+  // (hold: the flops' clock-to-Q on the same sclk net, and the clear through rb_s, which starts
+  // at clk3n's fall and passes an o31a and the flops' reset-to-Q).  So DOUT holds the code
+  // sampled after rising edge k from about 1.5 ns after the falling edge that follows it until
+  // 1.5 ns after the next falling edge: through the whole of CLK high after rising edge k+1,
+  // and the reads half a period after each rising edge see it.  DOUT[6] resets to 1 (code 64)
+  // through a reset latch between two inverters (the kit has no set latch).
+  logic [5:0] dol;
+  logic       q7n, do6n;
+  assign dol = {q6s, q5s, sum ^ {4{q5s}}};
+  for (genvar k = 0; k < 6; k++) begin : g_dout
+    (* keep *) sky130_fd_sc_hd__dlrtn_1 u_do (.D(dol[k]), .GATE_N(sclk), .RESET_B(rstb), .Q(DOUT[k]));
+  end
+  (* keep *) sky130_fd_sc_hd__inv_1   u_q7n  (.A(q7s), .Y(q7n));
+  (* keep *) sky130_fd_sc_hd__dlrtn_1 u_do6  (.D(q7n), .GATE_N(sclk), .RESET_B(rstb), .Q(do6n));
+  (* keep *) sky130_fd_sc_hd__inv_1   u_do6n (.A(do6n), .Y(DOUT[6]));
 
   // ---------------------------------------------------------------- chop and guard
   // Ripple divider on falling CLK edges: c0 toggles on each, c1 on every 2nd, CH on every 4th

@@ -3,7 +3,9 @@
 Definitions (the architecture's "Benches and rows"):
   full scale FS = 636.4 mV differential = 63.5 codes, so 1% FS = 0.635 code;
   ideal code of an input x (in FS) = 63.5 + 63.5 x;
-  the code sampled at rising CLK edge n is presented on DOUT after edge n + 1;
+  the code sampled at rising CLK edge n is presented on DOUT after edge n + 1 (DOUT holds it from
+  1.3 to 1.6 ns after the falling edge before edge n + 1 until as long after the falling edge
+  that follows, so the read half a period after edge n + 1, at that falling edge, sees it);
   that code stands for the input averaged over the integration half-period that follows edge n
   (CLK high; the guard holds the integrators while CLK is low), which is the design's fixed latency.
 """

@@ -28,7 +28,8 @@
 //    scale, first in-range code within 1 of the phase-implied code, code monotonic.
 //  - at every sample: once settled (no fold crossing for half a ring period plus two stages and
 //    the window), DOUT of the next clock is the phase-implied code, Q5 == lead, no request
-//    pending; always: DN == NOT DP and DOUT equals the code that the DAC lines showed.
+//    pending; always: DN == NOT DP and DOUT equals the code that the DAC lines showed; DOUT
+//    changes only within 3 ns after a falling CLK edge (it holds through CLK high).
 `timescale 1ns / 1ps
 module tb_dsm_logic;
   reg  [14:0] TA, TB;
@@ -257,6 +258,15 @@ module tb_dsm_logic;
     smp_valid = 1'b0;
   end
 
+  // DOUT's latches are transparent while the sampling clock is low: DOUT changes only just
+  // after a falling CLK edge (the sampling clock falls about 1 ns after it here), so it holds
+  // through CLK high, where it is checked above and where the posts read it (half a period
+  // after the rising edge, at the falling edge itself).
+  always @(DOUT) if (checking && RST === 1'b0 && RSTB === 1'b1) begin
+    if (!($realtime - t_clk_fall > 0.0 && $realtime - t_clk_fall < 3.0))
+      err($sformatf("DOUT changed %0.2f ns after the falling CLK edge", $realtime - t_clk_fall));
+  end
+
   // No count change inside the window (0.35 ns after the edge: an event that began before
   // the window ends there, with the flops' 0.3 ns; the window closes at 2.15 ns).
   always @(dut.g) if (checking && RST === 1'b0) begin
@@ -324,7 +334,7 @@ module tb_dsm_logic;
       // The first lead flop to take a tap edge after the crossing changes (clock-to-Q 0.3 ns
       // after the edge); lead follows the retiming delay after that edge: that is the
       // request; put the rising CLK edge x ns before it.
-      @(dut.mra or dut.mfa or dut.mrb or dut.mfb);
+      @(dut.xa or dut.ya or dut.xb or dut.yb);
       t_rise_req = $realtime - 0.3 + T_RETIME - x;
       have_rise = 1'b1; clk_free = 1'b1;
       wait (slipB == 0);

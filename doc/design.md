@@ -12,7 +12,9 @@ the run that made them.
 CLK      ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________/‾‾‾‾
 WIN          /‾‾\ 2 ns blanking window: EPD events deferred
 SCLK          ↑ about 1.2 ns: the 18 sampling flops take the phase lines and the count
-DP/DN         x new registered code on the DAC (NRZ), chopped by CH
+DP/DN         x new registered code on the DAC (NRZ), chopped by CH; DN = NOT DP, one inverter later
+DOUT     the code sampled after the previous rising edge, from 1.3 to 1.6 ns after each falling
+         edge (DOUT's latches follow the sampling flops while SCLK is low)
 GUARD    ‾‾‾‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____   high while CLK is low
 CH       changes only on falling CLK edges, every 4th one (f_CH = f_CLK/8 = 2 MHz)
 ```
@@ -44,7 +46,9 @@ include it.
 lead = 1 when ring B leads ring A (phase difference of cco2 modulo one cycle in (0.5, 1)). It is
 taken at the edges of taps 0, 5 and 10 of both rings (six edges a ring a cycle, five stages
 apart): ring A's rising tap k takes TB_k, its falling tap k NOT TB_k; ring B's rising tap k takes
-NOT TA_k, its falling tap k TA_k. Each sample is written into lead's latch a fixed eleven delay
+NOT TA_k, its falling tap k TA_k (two flops a ring take them: one on the rising tap edges, one on
+the falling ones, each clocked by the ring's parity T0 ^ T5 ^ T10 and fed the other ring's tap
+through a one-of-three selector). Each sample is written into lead's latch a fixed eleven delay
 cells after its edge (about 4.3 ns at tt, about 2.4 ns at ss_1v71_m40 and ff_1v89_125), the same for both
 rings, so that writes land in the order of their samples and the newest wins; the faster ring's
 edges bound the update interval at T_fast/6 (DR-21). The count's event lasts about 2 ns (Q5

@@ -44,26 +44,53 @@ run that made it. Rows not met yet stand in signoff/pending with their reasons.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| Ramp error, typical and every corner (ramp_typ, ramp) | ≤ 2% FS | 6.11% FS at tt (the code up to 3.8 codes low in the ramp's first 30 clocks, under 1 code from clock 83: the guard's charge loss slows cco1's O1 path, and the zero-input offset then present); ss_1v71_m40 and ff_1v89_125 not run; no CI figure: the ramp takes about 2.7 hours a corner and CI stops it after 2 minutes | schematic, the design before pwmdac's balance unit, the sampling clock's rework and cco2's source rework; hand run of `signoff sim benches/long.toml ramp_long --corner tt` (10143 s) |
-| Step to +90% FS at clock 24 (step) | ≤ 2% FS | 1.34 / 10.0 / 1.34% FS at tt / ss_1v71_m40 / ff_1v89_125, settled at clock 14 / 58 / 19 (before pwmdac's balance unit: 1.54 / 9.80 / 1.61); no CI figure: the bench takes 63 to 80 minutes a corner alone and CI stops it after 45 | schematic, cco2 before its source rework; hand runs of `signoff sim benches/long.toml step_long` (0.2 ns step, bypass=0; 3958 / 4168 / 3798 s); loop model 1.54 / 2.72 / 1.93% FS |
-| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | 0.20 / 0.39 / 0.20% FS (before pwmdac's balance unit: 2.36 / 0.20 / 3.54, the code 1.6 below mid-scale at tt) | the same hand runs |
-| Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 1 / 1 / 0 at tt / ss_1v71_m40 / ff_1v89_125, each in the continuous case at full slew (late clocks 8 / 14 / 10; 0 in the gated, reversal, dither and sweep cases) | extracted cco2, clean-clone CI check of this design (epd bench, 0.2 ns step, bypass=0; 3987 / 4422 / 3780 s) |
-| Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | 0.86 to 1.21 (tt), 0.90 to 1.17 (ss_1v71_m40), 0.77 to 1.22 (ff_1v89_125: rising and falling intervals alternate) | extracted, cco bench (`signoff sim signoff/cco2.toml cco`); the models configuration now simulates the extracted pair |
-| Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.5 (tt), 19.5 (ss_1v71_m40), 24.9 (ff_1v89_125) µV, an estimate from .noise | schematic, noise bench in `signoff run` (CI record below) |
-| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | -2.52 / +2.55% extracted (30 samples, tt); -3.13 / +3.60% on the schematic (the same seeds, the bench's deck stopped at 1.2 µs after its measures) | extracted: `signoff sim signoff/thinring.toml cco --corner tt` with cco2's layout key |
-| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | 0.457 mW | the same ramp run |
-| Model SNDR, model agreement, logic benches, flow | | not built yet | signoff/pending |
+| Ramp error, typical and every corner (ramp_typ, ramp) | ≤ 2% FS | no whole-circuit figure of this design; the loop model of it: 1.72 / 1.89 / 2.96% FS at tt / ss_1v71_m40 / ff_1v89_125; last transistor figure 6.11% FS at tt on the design before the guard that keeps the rings' charge | model: `python3 model/thinring_model.py --corner C --lead ab0_5_10`; transistors: hand run of `signoff sim benches/long.toml ramp_long --corner tt` on that earlier design (10143 s); CI stops the ramp after 2 minutes (about three hours a corner) |
+| Step to +90% FS at clock 24 (step) | ≤ 2% FS | no whole-circuit figure of this design; model: 0.04 / 0.63 / 1.93% FS; last transistor figures 1.34 / 10.0 / 1.34% FS on the design before the guard that keeps the charge (at ss the phase ran past the top fold into the clamp, DR-30) | model as above; transistors: hand runs of `signoff sim benches/long.toml step_long` on that design (3958 / 4168 / 3798 s); CI stops the step after 30 minutes (about 1.5 hours a corner) |
+| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | model 0.20 / 0.00 / 0.00% FS; transistors 0.20 / 0.39 / 0.20% FS on the earlier design | as above |
+| Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 220-cell logic: 1 at tt (continuous case at full slew, worst 10 codes, 7 late clocks), 0 at ff_1v89_125 (8 late clocks); ss_1v71_m40 in the CI record below | extracted cco2, hand runs of signoff's epd deck on a loaded machine (6667 / 6579 s), 0.2 ns step, bypass=0 |
+| Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | each tap loaded by the logic's own cells on it (DR-35): 0.84 to 1.26 at tt (the worse of 10 and 12 uA a ring; 1.23 at 10 uA), 0.89 to 1.20 at ss_1v71_m40, 0.77 to 1.25 (1.2456) at ff_1v89_125 | extracted, cco bench (`signoff sim signoff/thinring.toml cco --corner C --samples 0`) |
+| Front end settling and gain (chop_settling, avx_flatness, project rows) | ≤ 3.9 ns; within 0.2% | 3.02 / 3.75 / 2.70 ns over 0.1 to 0.9 FS but 3.66 / 4.71 / 4.71 ns at 0 FS at tt / ss_1v71_m40 / ff_1v89_125; a_vx within 0.23 / 0.32 / 0.21% (34% at ss with the standard-Vt chopper) | schematic, avx bench, hand runs (`signoff sim signoff/thinring.toml avx --corner C`) |
+| Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.0 / 18.7 / 24.2 µV with the guard that keeps the charge (the guard-shut phase folded in) and the standard-Vt chopper; 13.3 / 9.3 / 24.8 µV with the low-Vt chopper and the earlier gm; both together in the CI record below; estimates from .noise | schematic, hand runs of `signoff sim signoff/thinring.toml noise --corner C` |
+| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | -2.52 / +2.55% extracted (30 samples, tt, before the taps were loaded by the logic's cells) | extracted: `signoff sim signoff/thinring.toml cco --corner tt`; CI record below |
+| Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | no figure of this design; 0.457 mW on the ramp's hand run of the earlier design (gm now draws about 6 µA more, the bias's boost nothing once reset ends) | that ramp run |
+| Model SNDR (sndr) | ≥ 70 dB | 83.3 / 81.0 / 79.7 dB at tt / ss_1v71_m40 / ff_1v89_125 on a -3 dBFS 20 kHz sine, 16,384 clocks, no noise and no mismatch (73.8 / 74.2 / 69.2 dB with the earlier guard's short); not yet a bench with block fits in CI | model: `python3 model/thinring_model.py --corner C --lead ab0_5_10 --sndr` |
+| Model agreement, logic benches, flow | | not built yet | signoff/pending |
 
 Block figures (schematic, `signoff sim signoff/thinring.toml BENCH --corner C`): gm's O2 path
-102 µS bounded at ±11.8 µA, O1 path 62 µA/V bounded at ±1.13 µA (gm, tt); cco2's figures in the
-section on the drawn pair; pwmdac five 1 µA cells and a balance unit of the same size;
-blanking window 2.13 / 1.60 / 1.73 ns and sampling 1.48 / 1.24 / 1.24 ns after CLK at tt /
-ss_1v71_m40 / ff_1v89_125, the sampling clock low for 31.2 / 31.0 / 31.2 ns before its edge
-(logic_gate, bypass=0, with the sampling clock from clk3 through a buffer).
-make mc at tt (30 samples, seeds 1 to 30): cco1's offset 0.256% FS referred to the
-input (review limit 0.25% FS), gm's chopped residual 1.64% FS, DAC INL 0.017 and DNL 0.021 code.
-The detector logic's Icarus bench: 240 passed, 0 failed (`make test-logic`); the mapped logic is
-230 kit cells, 3,130 transistors.
+102.5 / 110.1 / 89.1 µS bounded at ±11.8 / 11.7 / 11.9 µA, O1 path 62.3 / 80.8 / 36.2 µA/V bounded
+at ±1.13 / 1.11 / 1.15 µA at tt / ss_1v71_m40 / ff_1v89_125, gm drawing 69.0 µA at tt; the guard
+passes 0.946 / 1.15 / 0.935 of the O1 path's static gain and 0.943 / 1.16 / 0.889 of the O2
+path's (guard_gain, `signoff sim benches/long.toml guard_gain --corner C`; 0.195 and 0.33 at tt
+with the earlier short); pwmdac five cells of two stacked units and a balance unit alike, 2.38 /
+2.36 / 2.40 µA (a DC deck of pwmdac alone); f1 1.07 / 1.43 / 0.76 MHz, f2 10.02 / 9.07 / 9.14 MHz
+(freq bench, loaded taps); blanking window 2.12 / 1.62 / 1.63 ns and sampling 1.50 / 1.26 / 1.19
+ns after CLK, the sampling clock low for 31.1 / 31.0 / 31.1 ns (logic_gate, bypass=0).
+make mc at tt (30 samples, seeds 1 to 30, the earlier gm): cco1's offset 0.256% FS referred to
+the input through the O1 path's static gain, about 0.54% FS through the loop's measured 91 kHz a
+code (review limit 0.25% FS, DR-32), gm's chopped residual 1.64% FS, DAC INL 0.017 and DNL 0.021
+code. The detector logic's Icarus bench: 240 passed, 0 failed (`make test-logic`); the mapped
+logic is 220 kit cells, 2,666 transistors (230 and 3,130 before).
+
+## What a simulated nanosecond costs
+
+Simulation cost is a design budget (the architecture's "Simulation"; DR-29): the whole circuit at
+most 0.40 s of one ngspice thread per simulated ns at tt alone. `make cost` runs the cost deck
+(benches/cost.sp): the ramp bench's start from the operating point with reset held, then 16 clocks
+of the running loop at -90% FS, at the validated settings (default tolerances, 0.2 ns maximum
+step, bypass=0), and prints seconds per simulated µs, time points a ns, Newton iterations a point
+and the MOSFET count.
+
+COST_TABLE
+
+What was cut in the design: the logic from 3,130 to 2,666 transistors (lead from four flops clocked
+by each ring's tap parity instead of twelve with their muxes, DN lines by inverters, DOUT latched
+while the sampling clock is low); the step bench's reset from 2 µs to 1 µs (the bias's start-up
+boost, on only while RST is high: doc/failures.md); the ramp from the operating point with reset
+held (168 clocks instead of 198). What was added: 58 transistors of the boost, 30 of gm's new
+guard, 6 of pwmdac's stacks. The loop runs at about 7.5 Newton iterations a time point, against
+4.4 on the reset-heavy deck the review measured: the iterations, not only the count, are the
+design's cost, and their cause is not found yet. The budgets stand unmet in signoff/pending
+(cost-budget, ramp-budget, step-budget, epd-budget, ci-budget).
 
 ## The drawn CCO pair
 
@@ -109,46 +136,38 @@ key, in the ring_mismatch row and in every whole-circuit bench.
 
 ## State of the design
 
-The third whole-circuit cut. What changed from the second (doc/failures.md has each cause):
+The fifth whole-circuit cut. What changed from the fourth (doc/failures.md has each cause):
 
-- Simulator settings: every bench that holds the detector runs at default tolerances with a
-  0.2 ns step and no device bypass (bypass=0). The 1 ns step had invented the whole-circuit
-  step's fold error at tt (14.6% FS against 1.14% FS at 0.2 ns on the previous design), and
-  bypass=1 let a count flop ignore its clock at ff_1v89_125.
-- The guard's short of the rings' input nodes was found to throw away their charge every period:
-  the O1 path passes about a fifth of its drive to cco1, the O2 path about a third of its drive
-  to cco2 (guard_gain deck, `make guard-gain`); the loop model carries the lag. Not yet fixed.
-- cco2: a break-before-make pull-up holds f2 at ff_1v89_125 (7.74 MHz against 5.50), and the pair
-  is redrawn compact (extracted f2 within 0.5% of the schematic at tt; its extracted mismatch,
-  3.36%, is still over the 3% row).
-- The detector's count event is never cut by the window and lasts at least about 1.8 ns; lead's
-  retiming is 3.2 ns or more at every corner.
+- The guard keeps the rings' charge (DR-28): while CLK is low gm's O2 currents go to a dummy diode
+  and the O1 limiter's to another, with two common-mode sources in its place, so the rings' input
+  nodes are never shorted; each path passes 0.89 to 1.16 of its static gain at the three corners
+  (0.195 and 0.33 before at tt). cco1's DC sources moved to low-Vt units at a large overdrive, so
+  that their noise, which now reaches cco1 in the guard, keeps the noise row. The loop model's
+  SNDR rose from 73.8 / 74.2 / 69.2 to 83.3 / 81.0 / 79.7 dB. pwmdac, whose current now drives
+  cco2 in both halves of the period, is five cells of two stacked units (2.4 µA against 5).
+- The input chopper conducts at every corner (DR-31): low-Vt switches, local gate inverters; the
+  front end settles with 2.7 to 3.8 ns over 0.1 to 0.9 FS (44 ns at ss_1v71_m40 before), but not
+  yet at 0 FS, and its gain is flat within 0.21 to 0.32%, over the 0.2% asked (avx bench).
+- Cost (DR-29): the cost deck; the logic 15% smaller; the step bench's reset 1 µs with the bias's
+  start-up boost; the ramp from the operating point.
+- cco1's slips are counted as turns from its rings' tap-0 edges (DR-33); the cco and freq benches
+  load each tap with the logic's own cells on it (DR-35), which shows tap 0's late edge at 12 µA
+  (1.26 against the 1.25 row at tt).
 
-This cut (the fourth):
+What is still wrong: no whole-circuit run of this design has ended: the whole circuit costs about
+1.6 s of ngspice a simulated ns beside other runs (cost deck), so the ramp needs about three hours
+a corner and the step about 1.5 hours, CI stops both, and the loop rows (ramp_typ, ramp, step,
+startup, power) stand on the loop model and on hand runs of earlier designs; the model's ramp at
+ff_1v89_125 is over its row (2.96% FS); the detector slips once at tt at full slew and its event
+goes low for 0.5 ns (DR-15, DR-34); the model as a CI bench, the logic's cocotb bench and flow,
+and the datasheet are not built (signoff/pending).
 
-- Zero input: the code sat 1.6 codes low because reset releases cco1's rings 0.2 cycle apart
-  (XOR duty 0.4) while pwmdac balanced at duty 0.5, and cco1 then had to integrate 0.05 cycle
-  through its weak O1 path (zero_in deck, `make zero-in`). pwmdac has a balance unit, so its
-  steered current nets to zero at duty 0.4: the idle code averages 63.16 against 61.9 (zero_in
-  deck at tt).
-- The sampling clock is low for the half period (0.78 to 0.86 ns at ss and ff before, DR-15).
-- cco2's sources are 30 stacks of three units a ring and its pfet mirrors four units: the drawn
-  pair's ring mismatch is under the row, and the whole circuit simulates the extracted pair.
-- The loop model holds each corner's present block numbers, cco1's release at 0.2 cycle and the
-  balance unit.
-- A rework of the guard that steers gm's currents off the rings' nodes was studied and not
-  adopted (noise at ff_1v89_125 by estimate, model ramp at ff_1v89_125; doc/failures.md).
-
-What is still wrong: at the validated setting the whole-circuit step (about 75 minutes a
-corner alone) and ramp (about 2.7 hours) take longer than CI allows, so CI stops them and their
-rows stand on hand runs; the step at ss_1v71_m40 is 10.0% FS (over its row); the
-guard's charge loss; the model's SNDR, the logic's cocotb bench and flow, and the datasheet are
-not built (signoff/pending).
-
-Use: hold RST_N low for at least 2 µs after the supply is up (the bias and the parked summing
-nodes settle in about 1.5 µs). DOUT after rising CLK edge n + 1 carries the code sampled about
-1.5 ns after edge n, which stands for the input averaged over the half period (CLK high) that
-follows edge n.
+Use: hold RST_N low for at least 1 µs after the supply is up (the bias's start-up boost brings VBP
+and VBN to their levels within 0.8 µs at every corner; the summing nodes' common mode then settles
+through R_b). DOUT changes 1.3 to 1.6 ns after each falling CLK edge and is steady through the CLK
+high that follows: read it on the rising CLK edge. DOUT read at rising edge n + 1 carries the code
+sampled about 1.5 ns after edge n, which stands for the input averaged over the half period (CLK
+high) that follows edge n.
 
 ## Set-up and use
 
@@ -164,8 +183,9 @@ two hours), `make core` (draw cco2, DRC, LVS, extraction, the cco bench on the e
 mc` (30 fixed-seed samples each of cco2's pair, cco1's pair as an input-referred offset, gm as a
 chopped residual and the capacitor DAC's weights), `make overload C=...` (+150% FS for 64 clocks,
 then +50% FS, DR-9; about an hour), `make ramp-100ohm` (DR-2), `make startup` (DR-7 start-up
-cases), `make test-logic` (the detector logic's Icarus bench). `python3 model/thinring_model.py
---corner C [--epd] [--design]` runs the loop model with a corner's measured block numbers. The
+cases), `make test-logic` (the detector logic's Icarus bench), `make cost` (the cost deck at tt),
+`make guard-gain C=...` (the guard's shares of the static gains), `make epd-rearm C=...` (DR-34's deck). `python3 model/thinring_model.py
+--corner C [--epd] [--design] [--sndr]` runs the loop model with a corner's measured block numbers. The
 long targets use benches/long.toml, which CI does not run.
 
 ## Sign-off
@@ -176,10 +196,5 @@ in signoff/ (signoff/thinring.toml, kind models, for the whole circuit; signoff/
 analog, for the drawn pair). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every item that failed stands in signoff/pending, which CI prints.
 
-The clean-clone `.ci/run` of this design (4371f46, empty HOME, 8 cores) took 5378 s: 125 tests
-passed; signoff/cco2.toml SIGNOFF PASS; signoff/thinring.toml SIGNOFF OPEN (noise, ring_mismatch
-and the tap rows met; the step and ramp benches stopped at their limits; the detector bench's
-figures in the table). CI stops the ramp after 2 minutes, the step after 45 and the detector
-bench after 90, so the loop rows' figures come from hand runs of the long benches (the table
-above, each with its run).
-`make typ` runs the ramp at tt without a limit (about 2.7 hours).
+CI_RECORD
+`make typ` runs the ramp at tt without a limit (about three hours).

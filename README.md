@@ -80,7 +80,17 @@ of the running loop at -90% FS, at the validated settings (default tolerances, 0
 step, bypass=0), and prints seconds per simulated µs, time points a ns, Newton iterations a point
 and the MOSFET count.
 
-COST_TABLE
+| Design | MOSFETs | s per simulated µs | time points a ns | iterations a point |
+|---|---|---|---|---|
+| b6ed9ac (before this cut) | 4,086 (logic 3,130) | 1,918 | 6.21 | 7.45 |
+| this design | 3,720 (logic 2,666) | 1,703 | 6.06 | 7.01 |
+
+Both runs at once, beside the nine runs of a clean-clone `.ci/run` on the 8 cores (`signoff sim
+benches/long.toml cost --corner tt`, the deck of this design copied into a work tree of b6ed9ac
+for the first row): 11% less a µs, against the budget's 400 s a µs at tt alone. An earlier run of
+b6ed9ac's row beside nine other runs read 1,656 s a µs with the same counts of points and
+iterations (the counts repeat to the digit; the seconds follow the machine's load). No run alone
+was made: the machine was never idle long enough.
 
 What was cut in the design: the logic from 3,130 to 2,666 transistors (lead from four flops clocked
 by each ring's tap parity instead of twelve with their muxes, DN lines by inverters, DOUT latched
@@ -117,6 +127,14 @@ as the bench is, with `.option bypass=1`):
 | MHz per µA, extracted / schematic | 1.05 / 1.05 | 0.83 / 0.80 | 0.97 / 1.07 |
 | tap intervals over T2/30, extracted | 0.86 to 1.21 | 0.90 to 1.17 | 0.77 to 1.22 |
 | tap intervals over T2/30, schematic | 0.99 to 1.03 | 0.97 to 1.04 | 0.76 to 1.24 |
+
+Those figures were taken with 2 fF on each tap. The cco bench now loads each tap with the mapped
+logic's own cells on it and the top level's 5 fF of tap wire (DR-35), and takes the tap
+intervals at 10 µA and at 12 µA a ring (about the circuit's current with pwmdac's share); its deck
+is 2.6 µs long (4 µs before). With the 220-cell logic, extracted pair, `signoff sim
+signoff/thinring.toml cco --corner C --samples 0`: f2 8.56 / 7.99 / 7.62 MHz, 1.04 / 0.81 / 1.04
+MHz per µA, tap intervals 0.84 to 1.26 / 0.89 to 1.20 / 0.77 to 1.25 of T2/30 at tt / ss_1v71_m40 /
+ff_1v89_125 (at tt the interval that ends at tap 0's falling edge is 1.26 at 12 µA, over the row).
 
 The same deck with bypass=0 gives the schematic 8.52 / 8.10 / 7.53 MHz and 1.053 / 0.843 / 1.040
 MHz per µA: bypass=1 reads f2 about 1% high and the gain per µA up to 6% off (doc/failures.md).

@@ -70,7 +70,7 @@ DP[15] = Q5 (16 units), DP[16] = Q6 (32), DP[17] = Q7 (64), each XOR CH.
 
 | cell | ports | notes |
 |---|---|---|
-| bias | IBIAS VBN VBP VCMX VDD VSS | IBIAS: diode that sinks the bench's 5 uA. Unit sink: nfet_01v8 W=1 L=4, gate on VBN, 1 uA. Unit source: pfet_01v8 W=2 L=4, gate on VBP, source on VDD, 1 uA. VCMX about 0.5 V, stiff enough for the cnet resistors' microamps. |
+| bias | IBIAS VBN VBP VCMX VDD VSS RST RSTB | IBIAS: diode that sinks the bench's 5 uA. Unit sink: nfet_01v8 W=1 L=4, gate on VBN, 1 uA. Unit source: pfet_01v8 W=2 L=4, gate on VBP, source on VDD, 1 uA. VCMX about 0.58 V at tt, stiff enough for the cnet resistors' microamps. While RST is high a start-up boost doubles the slew of VBP, VBN and VY with a second source and diode of the same units on each (no current once released): VBP within 5 mV of its level by 0.8 us at every corner. |
 | chop_in | INP INN CH CHB RST RSTB AP AN VDD VSS | 4 low-Vt transmission gates (nfet_01v8_lvt 24/0.15, pfet_01v8_lvt 72/0.35), R_on ≤ 500 Ω over 0.42 to 1.38 V at every corner (246 Ω at most, ss_1v71_m40); driven by two local inverters (CHBL = NOT CH, CHL = NOT CHB), so CH and CHB each carry one inverter's gate; RST shorts AP to AN (low-Vt 40/0.15 and 120/0.35) |
 | cnet | AP AN BP[17:0] BN[17:0] VCMX RST VXP VXN VSS | per side 240 C_in units on AP/AN, 15+16+32+64 DAC units; every unit its own cap_mim_m3_1 instance (about 20 fF); R_b of res_xhigh_po to VCMX; RST parks VX at VCMX |
 | dacdrv | DP[17:0] DN[17:0] BP[17:0] BN[17:0] VREF VDD VSS | one inverter on VREF per line and side (n-well on VREF), sized per load |
@@ -135,8 +135,11 @@ full scale of error is about 0.40 V and one code (FS/63.5) about 6.3 mV.
 - pwmdac feeds O2P/O2N directly, so it now drives cco2 in both halves of the period (the earlier
   guard's short cancelled its difference while CLK was low): at 5 uA the loop model reads a step
   error of 3.58% FS at clock 24 and 73.2 dB SNDR at ss_1v71_m40, against 1.02% FS and 83.4 dB at
-  2.5 uA (the same mean drive as before) and 1.61% FS and 82.2 dB at 3.5 uA; pwmdac is not
-  changed yet (signoff/pending).
-- cco1: f1 ≈ 1.07 MHz per ring at tt, N = 5: 2N·f1 = 10.7 MHz, between multiples of f_CH;
-  f1/f_CH = 0.53, f2/f_CLK = 0.565, f2/f1 = 8.5: the nearest ratio p/q with p, q ≤ 6 is 5.9% away
-  (f2/f_CLK from 3/5) at tt (DR-4); the corners are not run yet.
+  2.5 uA (the same mean drive as before) and 1.61% FS and 82.2 dB at 3.5 uA. pwmdac's cells are
+  now stacks of two VBP units: 2.38 / 2.36 / 2.40 uA in all at tt / ss_1v71_m40 / ff_1v89_125 (a DC
+  deck of pwmdac alone); with every present block number the model reads a step error of 0.04 /
+  0.63 / 1.93% FS and 83.3 / 81.0 / 79.7 dB.
+- cco1: f1 ≈ 1.07 MHz per ring at tt, N = 5: 2N·f1 = 10.7 MHz, between multiples of f_CH. With
+  pwmdac of stacked units and the taps loaded by the logic's cells the freq bench reads f2 10.02 /
+  9.07 / 9.14 MHz at tt / ss_1v71_m40 / ff_1v89_125, and the nearest low-order ratio 0.22% (f2 on
+  5 f_CH) / 1.94% (PWM on f_CH) / 4.75% away, against DR-4's 3% (signoff/pending).

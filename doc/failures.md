@@ -587,8 +587,8 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
   TA0's falling edge (3.98 ns against 3.14), the loaded tap's late edge; the rising intervals are
   also about 20% longer than the falling ones all round the ring at 12 uA. The freq bench with the
   same loads: f2 11.54 MHz, the nearest low-order ratio 3.84% away at tt (DR-4's 3%: met there).
-- Cause: the lead flops, muxes and parity gates hang on taps 0, 5 and 10 directly.
-- Fix (not built yet): one buffer on each of taps 0, 5 and 10 for the lead logic, so that each tap
+- Cause: lead's flip-flops, muxes and parity gates hang on taps 0, 5 and 10 directly.
+- Fix (not built yet): one buffer on each of taps 0, 5 and 10 for lead's sampling logic, so that each tap
   drives its phase XOR and one buffer; it must go through the epd bench at every corner.
 
 ## The guard that keeps the rings' charge (gm, schematic; DR-28, DR-31, DR-32)

@@ -49,9 +49,9 @@ run that made it. Rows not met yet stand in signoff/pending with their reasons.
 | Start-up at zero input, clock 24 (startup) | ≤ 2% FS | model 0.20 / 0.00 / 0.00% FS; transistors 0.20 / 0.39 / 0.20% FS on the earlier design | as above |
 | Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 220-cell logic: 1 at tt (continuous case at full slew, worst 10 codes, 7 late clocks), 0 at ff_1v89_125 (8 late clocks); ss_1v71_m40 in the CI record below | extracted cco2, hand runs of signoff's epd deck on a loaded machine (6667 / 6579 s), 0.2 ns step, bypass=0 |
 | Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | each tap loaded by the logic's own cells on it (DR-35): 0.84 to 1.26 at tt (the worse of 10 and 12 uA a ring; 1.23 at 10 uA), 0.89 to 1.20 at ss_1v71_m40, 0.77 to 1.25 (1.2456) at ff_1v89_125 | extracted, cco bench (`signoff sim signoff/thinring.toml cco --corner C --samples 0`) |
-| Front end settling and gain (chop_settling, avx_flatness, project rows) | ≤ 3.9 ns; within 0.2% | 3.02 / 3.75 / 2.70 ns over 0.1 to 0.9 FS but 3.66 / 4.71 / 4.71 ns at 0 FS at tt / ss_1v71_m40 / ff_1v89_125; a_vx within 0.23 / 0.32 / 0.21% (34% at ss with the standard-Vt chopper) | schematic, avx bench, hand runs (`signoff sim signoff/thinring.toml avx --corner C`) |
-| Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 13.0 / 18.7 / 24.2 µV with the guard that keeps the charge (the guard-shut phase folded in) and the standard-Vt chopper; 13.3 / 9.3 / 24.8 µV with the low-Vt chopper and the earlier gm; both together in the CI record below; estimates from .noise | schematic, hand runs of `signoff sim signoff/thinring.toml noise --corner C` |
-| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | -2.52 / +2.55% extracted (30 samples, tt, before the taps were loaded by the logic's cells) | extracted: `signoff sim signoff/thinring.toml cco --corner tt`; CI record below |
+| Front end settling and gain (chop_settling, avx_flatness, project rows) | ≤ 3.9 ns; within 0.2% | tau 3.57 / 4.63 / 4.77 ns at tt / ss_1v71_m40 / ff_1v89_125 (the worst of 0, 0.1, 0.5, 0.9 FS: the 0 FS point; 2.7 to 3.8 ns over 0.1 to 0.9 FS in hand runs); a_vx within 0.19 / 0.31 / 0.17% (34% at ss with the standard-Vt chopper): met at tt, unmet at ss_1v71_m40 (both rows) and ff_1v89_125 (settling) | schematic, avx bench in the clean-clone CI check (below) |
+| Input-referred noise, 1 to 125 kHz (noise) | ≤ 30 µV | 12.8 / 8.8 / 24.4 µV at tt / ss_1v71_m40 / ff_1v89_125, an estimate from .noise with the guard-shut phase folded in | schematic, noise bench in the clean-clone CI check (below) |
+| Ring-to-ring mismatch, mean ± 3σ (ring_mismatch) | ≤ 3% | -2.52 / +2.59% (σ 0.85%, 30 samples, tt, taps loaded by the logic's cells) | extracted, cco bench in the clean-clone CI check (below) |
 | Power at 1.8 V, 27 C (power) | ≤ 0.6 mW | no figure of this design; 0.457 mW on the ramp's hand run of the earlier design (gm now draws about 6 µA more, the bias's boost nothing once reset ends) | that ramp run |
 | Model SNDR (sndr) | ≥ 70 dB | 83.3 / 81.0 / 79.7 dB at tt / ss_1v71_m40 / ff_1v89_125 on a -3 dBFS 20 kHz sine, 16,384 clocks, no noise and no mismatch (73.8 / 74.2 / 69.2 dB with the earlier guard's short); not yet a bench with block fits in CI | model: `python3 model/thinring_model.py --corner C --lead ab0_5_10 --sndr` |
 | Model agreement, logic benches, flow | | not built yet | signoff/pending |
@@ -214,5 +214,14 @@ in signoff/ (signoff/thinring.toml, kind models, for the whole circuit; signoff/
 analog, for the drawn pair). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every item that failed stands in signoff/pending, which CI prints.
 
-CI_RECORD
+The clean-clone `.ci/run` of this design (401c876, empty HOME, 8 cores, started 02:08 UTC, with
+the two cost-deck runs and two epd_rearm runs beside it for part of the time): install, build, 179
+tests passed; signoff/cco2.toml SIGNOFF PASS; in signoff/thinring.toml the noise row met (12.8 /
+8.8 / 24.4 µV), ring_mismatch met (-2.52 / +2.59%, 30 samples), the tap rows met at ss_1v71_m40 and
+ff_1v89_125 and tap_spacing_max missed at tt (1.26), the avx rows as in the table, the ramp and the
+step stopped at their limits (2 and 30 minutes). The detector bench started 36 minutes into
+signoff's run, behind the cco bench's 30 samples, and was still running at 100 minutes of CI:
+its figures and signoff/thinring.toml's verdict were not in when this record was written (the
+official CI's record has them). On the previous logic the detector bench took 63 to 74 minutes a
+corner in CI; here it had run 67 minutes of one core each when the record was closed.
 `make typ` runs the ramp at tt without a limit (about three hours).

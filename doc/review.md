@@ -39,9 +39,9 @@ doc/design_review.rst.
 | DR-28 | the guard's short throws away the rings' input-node charge (11 to 14 dB of model SNDR) | the guard steers gm's O2 currents into a dummy diode and the O1 limiter's into another (two common-mode sources of half its tail take its place), never shorting the rings' input nodes; low-Vt steering and demodulator switches; cco1's DC sources low-Vt units at a large overdrive (their noise now reaches cco1 in the guard); pwmdac of stacked units (2.4 uA: it now drives cco2 in both halves) | guard_gain at every corner (each path at least 0.9 of its static gain); the loop model's SNDR with the measured shares; the noise row at every corner | guard_gain (schematic, `signoff sim benches/long.toml guard_gain --corner C`): O1 0.946 / 1.15 / 0.935, O2 0.943 / 1.16 / 0.889 of the static gain at tt / ss_1v71_m40 / ff_1v89_125 (0.889 under the 0.9 asked: the block numbers, 0.847 with the guard held open; pending dr28-o2-share-ff); noise 13.0 / 18.7 / 24.2 uV (hand runs, standard-Vt chopper; with both changes in the CI record, README); loop model SNDR with the measured lags and this design's numbers 83.3 / 81.0 / 79.7 dB (73.8 / 74.2 / 69.2 with the short) |
 | DR-29 | the whole circuit costs about a second of simulation a nanosecond | the cost as a design budget: the logic cut (220 cells and 2,666 transistors against 230 and 3,130: lead from four flops clocked by each ring's tap parity, DN lines by inverters, DOUT latched while the sampling clock is low), the bias's start-up boost (reset 1 us in the step bench), the ramp from the operating point with reset held | cost deck (`make cost`): seconds per simulated us, time points a ns, iterations a point, MOSFETs; wall times of the whole-circuit benches | cost deck at tt beside a clean-clone CI run, both at once: 1,703 s a simulated us, 6.06 points a ns, 7.01 iterations a point, 3,720 MOSFETs, against 1,918 s, 6.21, 7.45 and 4,086 on b6ed9ac (11% less; the 0.40 s a ns budget is unmet: pending cost-budget); the step bench 75 clocks (91 before), the ramp 168 (198) |
 | DR-30 | the step at ss_1v71_m40 overshoots into the clamp | not fixed yet: the loop's damping at ss with its measured shares (DR-28's fix raises them) | short step deck at ss (count, lead, TA0, TB0 saved), then the step and the ramp at every corner | the review's deck (b6ed9ac): the phase itself runs past the top fold, the count follows it; not yet rerun on this design |
-| DR-31 | the input chopper barely conducts at ss_1v71_m40 | chop_in: low-Vt transmission gates (nfet 24/0.15, pfet 72/0.35), local gate inverters, low-Vt reset short; gm's demodulator and guard switches: low-Vt (nfet 1/0.15 or 2/0.15, pfet 2/0.35 or 4/0.35) | avx bench at every corner (rows chop_settling, avx_flatness): time constant at most 3.9 ns, a_vx equal within 0.2% at 0, 0.1, 0.5, 0.9 FS | avx (schematic, hand runs of `signoff sim ... avx --corner C`): tau 3.02 / 3.75 / 2.70 ns at 0.1 to 0.9 FS but 3.66 / 4.71 / 4.71 ns at 0 FS at tt / ss_1v71_m40 / ff_1v89_125; a_vx spread 0.23 / 0.32 / 0.21% (before: 34% at ss_1v71_m40): both rows unmet (pending) |
+| DR-31 | the input chopper barely conducts at ss_1v71_m40 | chop_in: low-Vt transmission gates (nfet 24/0.15, pfet 72/0.35), local gate inverters, low-Vt reset short; gm's demodulator and guard switches: low-Vt (nfet 1/0.15 or 2/0.15, pfet 2/0.35 or 4/0.35) | avx bench at every corner (rows chop_settling, avx_flatness): time constant at most 3.9 ns, a_vx equal within 0.2% at 0, 0.1, 0.5, 0.9 FS | avx in the clean-clone CI check (schematic, with the guard that keeps the charge): tau 3.57 / 4.63 / 4.77 ns at tt / ss_1v71_m40 / ff_1v89_125 (the 0 FS point; 2.7 to 3.8 ns over 0.1 to 0.9 FS in hand runs), a_vx spread 0.19 / 0.31 / 0.17% (before: 34% at ss_1v71_m40): met at tt; chop_settling unmet at ss and ff, avx_flatness at ss (pending); noise 12.8 / 8.8 / 24.4 uV |
 | DR-32 | cco1's offset referred through the wrong gain | the offset referred through the loop's measured kHz per code (guard_gain) | guard_gain at tt with make mc's worst seed against the post's figure | the loop's measured 91.1 kHz a code at tt (guard_gain: 0.946 of the static 96.35) against the 192.7 the mc post divides by: make mc's 0.256% FS becomes about 0.54% FS at 3 sigma, over 0.25% (cco1 not yet resized; pending cco1-offset); guard_gain with make mc's worst seed not run |
 | DR-33 | the cco1 slip check cannot see a slip | cco1's phase difference from its rings' tap-0 edges (two saved nets in the step, ramp and overload decks), slips counted as fold crossings with 0.02 cycle hysteresis, the excursion from the middle of the detector's half cycle (dsm_measure.ring_turns) | pytest: synthetic transits at 0.07 and 0.35 cycle a us each count one, both signs, five folds counted five times, a stopped ring fails | tests pass (`make test`); on transistors: a short step deck at tt wrote both taps (the step bench's first 19 clocks) |
-| DR-34 | a request re-asserted while the event is high is never clocked | not built; proposed: end the event once the new Q5 has reached the request, re-arm only after its delayed copy has fallen | the mapped logic on transistors with PWL taps at every corner: a fold then a reversal 0.5 to 3 ns later in 0.1 ns steps | epd_rearm deck, post and tests built (`make epd-rearm C=...`), not run; a reversal 0.5 to 3 ns after a crossing cannot come from clean tap edges (each lead sample depends on the phase difference alone), only from overlapping write pulses at a fold; an Icarus check of the RTL gives event lows under 1.1 ns for reversals 0.5 to 2.6 ns after a crossing, and the epd bench shows 0.53 ns at tt and 0.61 ns at ff_1v89_125 (DR-15) |
+| DR-34 | a request re-asserted while the event is high is never clocked | not built; proposed: end the event once the new Q5 has reached the request, re-arm only after its delayed copy has fallen | the mapped logic on transistors with PWL taps at every corner: a fold then a reversal 0.5 to 3 ns later in 0.1 ns steps | a reversal 0.5 to 3 ns after a crossing cannot come from clean tap edges (each lead sample depends on the phase difference alone), only from overlapping write pulses at a fold, so the deck (epd_rearm) sweeps the two rings' tap-0 edges 0.4 ns either way in 0.05 ns steps: at tt and ss_1v71_m40 Q5 equals lead in all 17 cases, no case reverses lead, so the re-arm was not exercised; at +0.40 ns lead went to 1 where clean edges give 0 (not explained); ff_1v89_125 not run (hand runs of `signoff sim benches/long.toml epd_rearm --corner C`); an Icarus check of the RTL that forces reversals gives event lows under 1.1 ns for reversals 0.5 to 2.6 ns after a crossing, and the epd bench shows 0.53 / 0.61 ns at tt / ff_1v89_125 (DR-15) |
 | DR-35 | the cco bench does not load the taps as the circuit does | the cco and freq benches load each tap with the mapped logic's own cells on it and the top level's tap wire (tap_loads, written by make from the mapped logic); the cco bench's tap rows take the worse of 10 uA and 12 uA a ring | tap_spacing_min / tap_spacing_max and DR-4's clearance on the loaded benches at every corner | cco bench, extracted pair, 220-cell logic (hand runs, `signoff sim signoff/thinring.toml cco --corner C --samples 0`): 0.84 to 1.26 at tt (1.26 at 12 uA over the 1.25 row, tap 0's late falling edge; 1.23 at 10 uA), 0.89 to 1.20 at ss_1v71_m40, 0.77 to 1.25 at ff_1v89_125; freq bench (loaded taps, pwmdac of stacked units): nearest ratio 0.22 / 1.94 / 4.75% away at tt / ss_1v71_m40 / ff_1v89_125 (f2 10.02 / 9.07 / 9.14 MHz) against DR-4's 3% |
-| DR-36 | checks stopped by the clock | not fixed: the ramp and the step still cost more than CI's two hours allow (DR-29) | the CI record: every loop bench ends with its figures at every corner | CI36_RESULT |
+| DR-36 | checks stopped by the clock | not fixed: the ramp and the step still cost more than CI's two hours allow (DR-29) | the CI record: every loop bench ends with its figures at every corner | clean-clone CI check of 401c876: the ramp and the step stopped at 2 and 30 minutes at every corner (no figure); the detector bench started 36 minutes into signoff's run behind the cco bench's 30 samples and had not ended after 100 minutes of CI when this record was closed; the other benches ended with their figures |

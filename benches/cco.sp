@@ -6,7 +6,8 @@
 * Taps carry the cell's own wire loads and the logic's load as the circuit has it (tap_loads below).
 * The deck prints fa_mhz, fb_mhz and mismatch_pct over 5 cycles from the first rising tap-0 edge
 * after 0.4 us (done before the step) and idd_ua. The deck is 2.6 us long (it was 4 us): with the
-* taps loaded by the logic's cells it costs about twice as much a us, and it runs 30 mismatch samples. The post (scripts/cco_post.py)
+* taps loaded by the logic's cells it costs about twice as much a us, and it runs 30 mismatch
+* samples. The post (scripts/cco_post.py)
 * reads cco_waves.txt and cco_window.txt and prints gain_mhz_ua (ring A, 1.8 to 2.6 us against
 * 0.4 to 1.4 us), ring A's 30 tap intervals of its last whole cycle in each window in phase order,
 * and tap_ratio_min / tap_ratio_max (smallest and largest over T2/30 in either window: 10 uA a

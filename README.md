@@ -45,8 +45,8 @@ run that made it. Rows not met yet stand in signoff/pending with their reasons.
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
 | Ramp error, typical and every corner (ramp_typ, ramp) | ≤ 2% FS | no whole-circuit figure of this design; the loop model of it: 1.72 / 1.89 / 2.96% FS at tt / ss_1v71_m40 / ff_1v89_125; last transistor figure 6.11% FS at tt on the design before the guard that keeps the rings' charge | model: `python3 model/thinring_model.py --corner C --lead ab0_5_10`; transistors: hand run of `signoff sim benches/long.toml ramp_long --corner tt` on that earlier design (10143 s); CI stops the ramp after 2 minutes (about three hours a corner) |
-| Step to +90% FS at clock 24 (step) | ≤ 2% FS | no whole-circuit figure of this design; model: 0.04 / 0.63 / 1.93% FS; last transistor figures 1.34 / 10.0 / 1.34% FS on the design before the guard that keeps the charge (at ss the phase ran past the top fold into the clamp, DR-30) | model as above; transistors: hand runs of `signoff sim benches/long.toml step_long` on that design (3958 / 4168 / 3798 s); CI stops the step after 30 minutes (about 1.5 hours a corner) |
-| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | model 0.20 / 0.00 / 0.00% FS; transistors 0.20 / 0.39 / 0.20% FS on the earlier design | as above |
+| Step to +90% FS at clock 24 (step) | ≤ 2% FS | fails on transistors at tt, ss_1v71_m40 and ff_1v89_125: the code settles above its target; the loop model of this design: 0.04 / 0.63 / 1.93% FS; last transistor figures 1.34 / 10.0 / 1.34% FS on the design before the guard that keeps the charge (at ss the phase ran past the top fold into the clamp, DR-30) | fails: whole-circuit runs of this design outside the project's benches, on the step bench's conditions (1 kOhm sources, 1 µs reset, 0.2 or 0.25 ns step), no figure of the project's own; model as above; transistors: hand runs of `signoff sim benches/long.toml step_long` on the earlier design (3958 / 4168 / 3798 s); CI stops the step after 30 minutes (about 1.5 hours a corner) |
+| Start-up at zero input, clock 24 (startup) | ≤ 2% FS | fails on transistors at ff_1v89_125 with a 1 µs reset; the loop model of this design: 0.20 / 0.00 / 0.00% FS; transistors 0.20 / 0.39 / 0.20% FS on the earlier design | as above |
 | Detector on transistors: samples more than 8 codes from the rings' phase (epd_slips, a project row) | 0 | 220-cell logic: 1 at tt (continuous case at full slew, worst 10 codes, 7 late clocks), 0 at ff_1v89_125 (8 late clocks); ss_1v71_m40 in the CI record below | extracted cco2, hand runs of signoff's epd deck on a loaded machine (6667 / 6579 s), 0.2 ns step, bypass=0 |
 | Tap intervals over T2/30 (tap_spacing_min, tap_spacing_max, project rows) | 0.75 to 1.25 | each tap loaded by the logic's own cells on it (DR-35): 0.84 to 1.26 at tt (the worse of 10 and 12 uA a ring; 1.23 at 10 uA), 0.89 to 1.20 at ss_1v71_m40, 0.77 to 1.25 (1.2456) at ff_1v89_125 | extracted, cco bench (`signoff sim signoff/thinring.toml cco --corner C --samples 0`) |
 | Front end settling and gain (chop_settling, avx_flatness, project rows) | ≤ 3.9 ns; within 0.2% | tau 3.57 / 4.63 / 4.77 ns at tt / ss_1v71_m40 / ff_1v89_125 (the worst of 0, 0.1, 0.5, 0.9 FS: the 0 FS point; 2.7 to 3.8 ns over 0.1 to 0.9 FS in hand runs); a_vx within 0.19 / 0.31 / 0.17% (34% at ss with the standard-Vt chopper): met at tt, unmet at ss_1v71_m40 (both rows) and ff_1v89_125 (settling) | schematic, avx bench in the clean-clone CI check (below) |
@@ -172,17 +172,18 @@ The fifth whole-circuit cut. What changed from the fourth (doc/failures.md has e
   load each tap with the logic's own cells on it (DR-35), which shows tap 0's late edge at 12 µA
   (1.26 against the 1.25 row at tt).
 
-What is still wrong: no whole-circuit run of this design has ended: the whole circuit costs about
-1.6 s of ngspice a simulated ns beside other runs (cost deck), so the ramp needs about three hours
-a corner and the step about 1.5 hours, CI stops both, and the loop rows (ramp_typ, ramp, step,
-startup, power) stand on the loop model and on hand runs of earlier designs; the model's ramp at
+What is still wrong: the step fails on transistors at every corner, and the start-up at
+ff_1v89_125; the whole circuit costs about 1.6 s of ngspice a simulated ns beside other runs (cost
+deck), so the ramp needs about three hours a corner and the step about 1.5 hours, CI stops both,
+and the loop rows (ramp_typ, ramp, step, startup, power) have no CI figure; the model's ramp at
 ff_1v89_125 is over its row (2.96% FS); the detector slips once at tt at full slew and its event
 goes low for 0.5 ns (DR-15, DR-34); the model as a CI bench, the logic's cocotb bench and flow,
 and the datasheet are not built (signoff/pending).
 
-Use: hold RST_N low for at least 1 µs after the supply is up (the bias's start-up boost brings VBP
-and VBN to their levels within 0.8 µs at every corner; the summing nodes' common mode then settles
-through R_b). DOUT changes 1.3 to 1.6 ns after each falling CLK edge and is steady through the CLK
+Use: hold RST_N low for at least 1 µs after the supply is up (with 1 µs the start-up row fails at
+ff_1v89_125). The bias's start-up boost brings VBP and VBN to their levels within 0.8 µs at every
+corner; the summing nodes' common mode then settles through R_b. Drive INP and INN through at most
+1 kOhm each. DOUT changes 1.3 to 1.6 ns after each falling CLK edge and is steady through the CLK
 high that follows: read it on the rising CLK edge. DOUT read at rising edge n + 1 carries the code
 sampled about 1.5 ns after edge n, which stands for the input averaged over the half period (CLK
 high) that follows edge n.

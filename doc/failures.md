@@ -631,3 +631,14 @@ Each entry: what failed, its cause, and the fix. Figures name the run that showe
 - Cause: reset stored the code-61 charge of one CH phase, which R_b·C_tot (about 23 us) keeps;
   half the chopped swing stays as a part that does not chop and drives the limiter into its bound.
 - Fix: the deck holds the logic's reset code 64 until release; O1 then reads 0.946.
+
+## The step settles above its target; the start-up sinks at ff_1v89_125 (whole circuit; DR-37)
+- Seen, in runs of the whole circuit of this design made outside the project's benches on the
+  step bench's conditions (1 kOhm sources, 1 us reset, default tolerances, 0.2 or 0.25 ns step):
+  the step to +90% FS misses its row at tt, ss_1v71_m40 and ff_1v89_125, the code settling above
+  its target and staying there; at ff_1v89_125 the code sinks after release and the start-up row
+  fails too. Words only: no figure of the project's own exists, since CI stops the step bench.
+- What is known of the cause: the detector followed the rings' own phase throughout, so the error
+  is not the count; +90% FS held from release at tt settles at the same code, which points at the
+  loop's static transfer at +90% FS rather than its settling. Not shown on a waveform yet.
+- Fix: none built. Both rows stay in signoff/pending.

@@ -45,3 +45,4 @@ doc/design_review.rst.
 | DR-34 | a request re-asserted while the event is high is never clocked | not built; proposed: end the event once the new Q5 has reached the request, re-arm only after its delayed copy has fallen | the mapped logic on transistors with PWL taps at every corner: a fold then a reversal 0.5 to 3 ns later in 0.1 ns steps | a reversal 0.5 to 3 ns after a crossing cannot come from clean tap edges (each lead sample depends on the phase difference alone), only from overlapping write pulses at a fold, so the deck (epd_rearm) sweeps the two rings' tap-0 edges 0.4 ns either way in 0.05 ns steps: at tt and ss_1v71_m40 Q5 equals lead in all 17 cases, no case reverses lead, so the re-arm was not exercised; at +0.40 ns lead went to 1 where clean edges give 0 (not explained); ff_1v89_125 not run (hand runs of `signoff sim benches/long.toml epd_rearm --corner C`); an Icarus check of the RTL that forces reversals gives event lows under 1.1 ns for reversals 0.5 to 2.6 ns after a crossing, and the epd bench shows 0.53 / 0.61 ns at tt / ff_1v89_125 (DR-15) |
 | DR-35 | the cco bench does not load the taps as the circuit does | the cco and freq benches load each tap with the mapped logic's own cells on it and the top level's tap wire (tap_loads, written by make from the mapped logic); the cco bench's tap rows take the worse of 10 uA and 12 uA a ring | tap_spacing_min / tap_spacing_max and DR-4's clearance on the loaded benches at every corner | cco bench, extracted pair, 220-cell logic (hand runs, `signoff sim signoff/thinring.toml cco --corner C --samples 0`): 0.84 to 1.26 at tt (1.26 at 12 uA over the 1.25 row, tap 0's late falling edge; 1.23 at 10 uA), 0.89 to 1.20 at ss_1v71_m40, 0.77 to 1.25 at ff_1v89_125; freq bench (loaded taps, pwmdac of stacked units): nearest ratio 0.22 / 1.94 / 4.75% away at tt / ss_1v71_m40 / ff_1v89_125 (f2 10.02 / 9.07 / 9.14 MHz) against DR-4's 3% |
 | DR-36 | checks stopped by the clock | not fixed: the ramp and the step still cost more than CI's two hours allow (DR-29) | the CI record: every loop bench ends with its figures at every corner | clean-clone CI check of 401c876: the ramp and the step stopped at 2 and 30 minutes at every corner (no figure); the detector bench started 36 minutes into signoff's run behind the cco bench's 30 samples and had not ended after 100 minutes of CI when this record was closed; the other benches ended with their figures |
+| DR-37 | the step settles above its target | not fixed; cause not shown | step bench at every corner; start-up row | fails on transistors at every corner (runs outside the project's benches); start-up fails at ff_1v89_125 with a 1 µs reset |
